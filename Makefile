@@ -1,0 +1,82 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -eu -o pipefail -c
+.DELETE_ON_ERROR:
+
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set)
+endif
+
+IVERILOG ?= iverilog
+VVP ?= vvp
+YOSYS ?= yosys
+NGSPICE ?= ngspice
+
+LIBERTY_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+LIBERTY_TT := $(LIBERTY_DIR)/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+RTL := rtl/sar_ctrl.sv
+COSIM_VVP := build/rtl/sar_ctrl_cosim.vvp
+NETLIST := build/logic/sar_ctrl.v
+
+.PHONY: all synth test test-logic test-gates test-cosim logic-power logic-leakage clean
+
+all: $(COSIM_VVP) $(NETLIST)
+
+synth: $(NETLIST)
+
+# CO-SIMULATION IMAGE
+$(COSIM_VVP): rtl/sar_ctrl_cosim.sv $(RTL)
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -s sar_ctrl_cosim -o $@ $^
+
+# SYNTHESIS
+$(NETLIST): $(RTL) flow/synth.tcl
+	@mkdir -p $(@D)
+	LIBERTY=$(LIBERTY_TT) NETLIST=$@ $(YOSYS) -q -l build/logic/synth.log -c flow/synth.tcl
+
+# RTL TESTBENCH
+build/rtl/tb_sar_ctrl.vvp: rtl/tb_sar_ctrl.sv $(RTL)
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -s tb_sar_ctrl -o $@ $^
+
+test-logic: build/rtl/tb_sar_ctrl.vvp
+	$(VVP) -n $< | tee build/rtl/tb_sar_ctrl.log
+	grep -q '^failures = 0$$' build/rtl/tb_sar_ctrl.log
+	grep -q '^unknown_outputs = 0$$' build/rtl/tb_sar_ctrl.log
+
+# GATE-LEVEL TESTBENCH
+# The same testbench on the synthesised netlist, with unit delays in the cell models.
+build/logic/tb_sar_ctrl_gates.vvp: rtl/tb_sar_ctrl.sv $(NETLIST)
+	$(IVERILOG) -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s tb_sar_ctrl -o $@ $^ \
+		$(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v 2> build/logic/tb_sar_ctrl_gates.iverilog.log
+
+test-gates: build/logic/tb_sar_ctrl_gates.vvp
+	$(VVP) -n $< | tee build/logic/tb_sar_ctrl_gates.log
+	grep -q '^failures = 0$$' build/logic/tb_sar_ctrl_gates.log
+	grep -q '^unknown_outputs = 0$$' build/logic/tb_sar_ctrl_gates.log
+
+# NGSPICE PORT ORDER
+# The deck names the image as $ROOT/..., which is filled in here with a path relative to the
+# project root, because ngspice lowercases the string and an absolute path may hold capitals.
+test-cosim: $(COSIM_VVP)
+	@mkdir -p build/cosim
+	sed 's|\$$ROOT|.|g' tests/cases/cosim/sar_ctrl_cosim.sp > build/cosim/sar_ctrl_cosim.sp
+	timeout 120 $(NGSPICE) -b build/cosim/sar_ctrl_cosim.sp > build/cosim/sar_ctrl_cosim.log 2>&1
+	grep -E '^(FAIL|cosim_failures)' build/cosim/sar_ctrl_cosim.log
+	! grep -q -i -E 'unable to open|mismatched|error' build/cosim/sar_ctrl_cosim.log
+	grep -q '^cosim_failures = 0$$' build/cosim/sar_ctrl_cosim.log
+
+# ALL TESTS
+test: test-logic test-gates test-cosim
+	python3 -m pytest -q tests
+
+# LOGIC POWER
+logic-power: $(NETLIST)
+	flow/logic_power.sh active
+
+logic-leakage: $(NETLIST)
+	flow/logic_power.sh leakage
+
+clean:
+	rm -rf build/rtl build/logic build/cosim

@@ -1,0 +1,34 @@
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches.converter import deck, run_all  # noqa: E402
+from measure.codes import read_codes  # noqa: E402
+from measure.linearity import endpoint_error_lsb  # noqa: E402
+
+# 33 code centres across full scale, split over four runs of one thread each
+CODES = [6 + round(index * 1008 / 32) for index in range(33)]
+PARTS = 4
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    groups = [CODES[part::PARTS] for part in range(PARTS)]
+    jobs = [(folder / f"part{part}", deck(f"transfer part {part}", group)) for part, group in enumerate(groups)]
+    run_all(jobs)
+
+    lines = []
+    for job_folder, _ in jobs:
+        vin, codes = read_codes(job_folder / "codes.txt")
+        lines += [f"{level:.6f} {code}" for level, code in zip(vin, codes)]
+    lines.sort(key=lambda line: float(line.split()[0]))
+    (folder / "codes.txt").write_text(f"# count {len(lines)}\n" + "\n".join(lines) + "\n")
+
+    vin, codes = read_codes(folder / "codes.txt")
+    print(f"error_lsb = {endpoint_error_lsb(vin, codes):.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,57 @@
+import math
+import re
+
+import numpy as np
+
+CODE_MAX = 1023
+
+_COUNT = re.compile(r"#\s*count\s+(\S+)\s*$")
+
+
+def read_codes(path):
+    """Return (vin, code) arrays from a code file.
+
+    A code file holds one conversion a line as "VIN CODE", comment lines that
+    start with '#', and one header line "# count N".
+    """
+    count = None
+    vin = []
+    code = []
+    with open(path, encoding="utf-8") as handle:
+        for number, raw in enumerate(handle, start=1):
+            line = raw.strip()
+            if not line:
+                continue
+            if line.startswith("#"):
+                match = _COUNT.match(line)
+                if match:
+                    if count is not None:
+                        raise ValueError(f"{path}:{number}: second '# count' header")
+                    try:
+                        count = int(match.group(1))
+                    except ValueError:
+                        raise ValueError(f"{path}:{number}: count is not an integer: {line!r}") from None
+                    if count < 0:
+                        raise ValueError(f"{path}:{number}: negative count {count}")
+                continue
+
+            fields = line.split()
+            if len(fields) != 2:
+                raise ValueError(f"{path}:{number}: expected 'VIN CODE', got {line!r}")
+            try:
+                level = float(fields[0])
+                value = int(fields[1])
+            except ValueError:
+                raise ValueError(f"{path}:{number}: expected 'VIN CODE', got {line!r}") from None
+            if not math.isfinite(level):
+                raise ValueError(f"{path}:{number}: VIN is not finite: {line!r}")
+            if not 0 <= value <= CODE_MAX:
+                raise ValueError(f"{path}:{number}: code {value} outside 0..{CODE_MAX}")
+            vin.append(level)
+            code.append(value)
+
+    if count is None:
+        raise ValueError(f"{path}: no '# count N' header")
+    if len(code) != count:
+        raise ValueError(f"{path}: header gives {count} conversions but the file holds {len(code)} (truncated?)")
+    return np.array(vin, dtype=float), np.array(code, dtype=int)

@@ -17,7 +17,7 @@ vstart start_in 0 pwl(0 0 3u 0 3.0001u {vdd} 6.5u {vdd} 6.5001u 0 12u 0 12.0001u
 + 21u 0 21.0001u {vdd} 24.5u {vdd} 24.5001u 0)
 
 .tran 5n 25.1u 0 5n
-.save v(vin_ext) v(vdd) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+.save v(vin_ext) v(vdd) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(done)
 
 .control
 run
@@ -29,5 +29,13 @@ let rising = abs(codes[2] - codes[3])
 let falling = abs(codes[4] - codes[5])
 let error_lsb = (rising + falling + abs(rising - falling)) / 2
 echo "error_lsb = $&error_lsb"
+
+* highest level on code and done through the first power-down, after the pull-downs took over
+let pd_outputs_v = 0
+foreach pin code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done
+  meas tran pin_high max v($pin) from=7.5u to=10u
+  let pd_outputs_v = (pd_outputs_v + pin_high + abs(pd_outputs_v - pin_high)) / 2
+end
+echo "pd_outputs_v = $&pd_outputs_v"
 .endc
 .end

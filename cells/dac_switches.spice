@@ -35,10 +35,10 @@ xsub_reset sub reset vrefn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as
 .ends dac_switches
 
 .subckt dac_switches_bit vdd vss vrefp vrefn vin trial track_b rst_b sample sample_b plate wn=1 wp=2 wd=0.42
-xtrial_inv trial trial_b vdd vss dac_switches_inv wn=0.42 wp=0.84
-xtrial_buf trial_b trial_v vdd vss dac_switches_inv wn=0.42 wp=0.84
+xtrial_inv trial trial_b vdd vss dac_switches_inv wn=0.42 wp=0.84 $ minimum, one gate load from the vddl buffer
+xtrial_buf trial_b trial_v vdd vss dac_switches_inv wn=0.42 wp=0.84 $ minimum, drives one NAND input
 xup_nand track_b rst_b trial_v up_b vdd vss dac_switches_nand3 wn={wd} wp={wd} $ pfet to vrefp on while low
-xhold_nand track_b trial_b hold vdd vss dac_switches_nand2 wn=0.42 wp=0.42
+xhold_nand track_b trial_b hold vdd vss dac_switches_nand2 wn=0.42 wp=0.42 $ minimum, drives one NAND input
 xdown_nand rst_b hold down vdd vss dac_switches_nand2 wn={wd} wp={2*wd} $ nfet to vrefn on while high, also in rst
 xup plate up_b vrefp vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58} $ 1.4 V of drive from vrefp
 xdown plate down vrefn vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58} $ 1.4 V of drive to vrefn
@@ -47,8 +47,8 @@ xpass_p plate sample_b vin vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29
 .ends dac_switches_bit
 
 .subckt dac_switches_subbit vdd vss vrefp vrefn trial track_b rst_b plate wn=1 wp=2
-xtrial_inv trial trial_b vdd vss dac_switches_inv wn=0.42 wp=0.84
-xtrial_buf trial_b trial_v vdd vss dac_switches_inv wn=0.42 wp=0.84
+xtrial_inv trial trial_b vdd vss dac_switches_inv wn=0.42 wp=0.84 $ minimum, one gate load from the vddl buffer
+xtrial_buf trial_b trial_v vdd vss dac_switches_inv wn=0.42 wp=0.84 $ minimum, drives one NAND input
 xup_nand track_b rst_b trial_v up_b vdd vss dac_switches_nand3 wn=0.42 wp=0.42 $ vrefp only in a trial that sets the bit, vrefn otherwise
 xup plate up_b vrefp vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58} $ as the main bit of equal capacitance
 xdown plate up_b vrefn vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58} $ as the main bit of equal capacitance
@@ -58,29 +58,29 @@ xdown plate up_b vrefn vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as
 * hvt pfets and 0.35 um nfets: these gates hold the clamps through power-down, where 0.15 um
 * regular devices leaked 250 nA at ff_hot
 .subckt dac_switches_inv a y vdd vss wn=0.42 wp=0.84
-xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.35 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
-xp y a vdd vdd sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.35 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58} $ wn from the instance
+xp y a vdd vdd sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58} $ wp from the instance
 .ends dac_switches_inv
 
 .subckt dac_switches_nand2 a b y vdd vss wn=0.42 wp=0.42
-xna y a mid vss sky130_fd_pr__nfet_01v8 w={2*wn} l=0.35 ad={2*wn*0.29} as={2*wn*0.29} pd={4*wn+0.58} ps={4*wn+0.58}
-xnb mid b vss vss sky130_fd_pr__nfet_01v8 w={2*wn} l=0.35 ad={2*wn*0.29} as={2*wn*0.29} pd={4*wn+0.58} ps={4*wn+0.58}
-xpa y a vdd vdd sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
-xpb y b vdd vdd sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+xna y a mid vss sky130_fd_pr__nfet_01v8 w={2*wn} l=0.35 ad={2*wn*0.29} as={2*wn*0.29} pd={4*wn+0.58} ps={4*wn+0.58} $ series pair, twice wn
+xnb mid b vss vss sky130_fd_pr__nfet_01v8 w={2*wn} l=0.35 ad={2*wn*0.29} as={2*wn*0.29} pd={4*wn+0.58} ps={4*wn+0.58} $ series pair, twice wn
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58} $ wp from the instance
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58} $ wp from the instance
 .ends dac_switches_nand2
 
 .subckt dac_switches_nand3 a b c y vdd vss wn=0.42 wp=0.42
-xna y a mid1 vss sky130_fd_pr__nfet_01v8 w={3*wn} l=0.35 ad={3*wn*0.29} as={3*wn*0.29} pd={6*wn+0.58} ps={6*wn+0.58}
-xnb mid1 b mid2 vss sky130_fd_pr__nfet_01v8 w={3*wn} l=0.35 ad={3*wn*0.29} as={3*wn*0.29} pd={6*wn+0.58} ps={6*wn+0.58}
-xnc mid2 c vss vss sky130_fd_pr__nfet_01v8 w={3*wn} l=0.35 ad={3*wn*0.29} as={3*wn*0.29} pd={6*wn+0.58} ps={6*wn+0.58}
-xpa y a vdd vdd sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
-xpb y b vdd vdd sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
-xpc y c vdd vdd sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+xna y a mid1 vss sky130_fd_pr__nfet_01v8 w={3*wn} l=0.35 ad={3*wn*0.29} as={3*wn*0.29} pd={6*wn+0.58} ps={6*wn+0.58} $ series stack, three times wn
+xnb mid1 b mid2 vss sky130_fd_pr__nfet_01v8 w={3*wn} l=0.35 ad={3*wn*0.29} as={3*wn*0.29} pd={6*wn+0.58} ps={6*wn+0.58} $ series stack, three times wn
+xnc mid2 c vss vss sky130_fd_pr__nfet_01v8 w={3*wn} l=0.35 ad={3*wn*0.29} as={3*wn*0.29} pd={6*wn+0.58} ps={6*wn+0.58} $ series stack, three times wn
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58} $ wp from the instance
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58} $ wp from the instance
+xpc y c vdd vdd sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58} $ wp from the instance
 .ends dac_switches_nand3
 
 .subckt dac_switches_nor2 a b y vdd vss wn=0.42 wp=1.68
-xna y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.35 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
-xnb y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.35 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
-xpa y a mid vdd sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
-xpb mid b vdd vdd sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+xna y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.35 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58} $ wn from the instance
+xnb y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.35 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58} $ wn from the instance
+xpa y a mid vdd sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58} $ series pair, wp given at four times wn
+xpb mid b vdd vdd sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58} $ series pair, wp given at four times wn
 .ends dac_switches_nor2

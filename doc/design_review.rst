@@ -70,7 +70,8 @@ keeps the failing case, the fix and the run that now covers it. A run named here
      - moderate
      - Pull-downs on the vdd domain in logic_header hold code and done low while pd is high.
      - ``wakeup`` prints ``pd_outputs_v``, the highest level on code and done during the first
-       power-down. No row bounds it.
+       power-down (8 mV in ``signoff sim signoff/luzdriftsar.toml wakeup --corner tt``). No row
+       bounds it.
    * - 8
      - With one LSB at 1 V / 1020, vin = 1.4 V gives code 1020, so a linearity run that stops at
        1.4 V finds codes 1021 to 1023 missing.

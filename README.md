@@ -29,7 +29,27 @@ doc/datasheet.md.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the sign-off run in CI of the first release (commit 345eca3,
+`signoff run signoff/luzdriftsar.toml` on a clean clone), simulated from the SPICE schematics
+with estimated wire loads. No block is drawn yet, so no figure is from an extracted layout, and
+the model rows wait for the real-number model.
+
+| Row | Limit | Result | Worst corner | Source | Status |
+|---|---|---|---|---|---|
+| transfer, 33 DC levels, end-point fit | at most 2 LSB | 0.0075 LSB | tt | schematic | met |
+| levels, back to back, low and high alternating | at most 2 LSB | 0.87 LSB at tt, 1.0 LSB at ff_hot, 16.5 LSB at ss_cold | ss_cold | schematic | missed at ss_cold |
+| wakeup, conversion 2 us after release | at most 2 LSB | 0 LSB at every corner | all | schematic | met |
+| sub-DAC step error | at most 0.1 LSB | 0.060 LSB | ff_hot | schematic | met |
+| comparator offset, mean and 3 sigma, 30 samples a corner | within 2 mV | 1.23 mV at tt, 1.05 mV at ss_cold; at ff_hot 9 of 30 samples did not trip within the bench's 3 mV window and the other 21 give 3.6 mV | ff_hot | schematic | missed at ff_hot |
+| comparator noise, .noise estimate | at most 0.35 mV rms | 0.43 mV rms | ff_hot | schematic | missed |
+| auto-zero loop phase margin | at least 60 deg | 63.6 deg | ss_cold | schematic | met |
+| bias start-up | at most 1 us | 0.41 us | ss_cold | schematic | met |
+| power-down current, 1.9 V, 70 C | at most 100 nA (stretch 20 nA) | 11.3 nA | ff_hot | schematic and fast Liberty | met, stretch met |
+| active power at 500 kS/s | at most 150 uW | 112.7 uW | tt | schematic and OpenSTA | met |
+| SNDR, DNL, missing codes, model agreement | see the specification | not built | | model | open |
+| logic bench and flow | see the specification | not built | | logic | open |
+
+Every unmet row stands in `signoff/pending` with its reason.
 
 ## Set-up and use
 

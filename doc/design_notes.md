@@ -75,6 +75,16 @@ Figures name the run that made them. A run written as `sim BENCH CORNER` is
 - A 1 x 2 um second-stage pair lost tail headroom at ss_cold and landed in that wrong operating
   point. It was put back to 2 x 1 um.
 
+- The offset row misses at ff_hot in the CI run: sigma 0.97 mV over the 21 samples that tripped
+  (mean -0.67 mV), and 9 samples that never tripped within the bench's 3 mV ramp, against sigma
+  0.40 mV at tt and 0.28 mV at ss_cold. The cause is not found yet. The likely one is the gain
+  change of the first stage between auto-zero and the trials, which leaves part of the second
+  stage's offset unstored and is largest where the first-stage gain is lowest. The ramp of the
+  bench also needs a wider window to measure such samples at all.
+- The noise row misses at ff_hot (0.43 mV rms against 0.35 mV). The noise sampled by auto-zero
+  (0.30 mV) dominates. The faster first stage took tt from 0.335 mV to 0.309 mV but left ff_hot
+  where it was.
+
 ## Power-down
 
 - The first `powerdown` run at ff_hot drew 429 nA against 100 nA. Probes on each block's vdd in an
@@ -123,3 +133,26 @@ Figures name the run that made them. A run written as `sim BENCH CORNER` is
   a reduction XOR compared with 1'bx.
 - The gate-level reset check 1 ns after an asynchronous reset came too early for unit-delay
   cells. It waits 5 ns.
+
+## Run times
+
+The CI run of commit 345eca3 took 1500 s of wall time on 8 cores, of which the sign-off's spec
+check took 1444 s and its planted fault 50 s. ngspice prints no CPU time without rusage, so the
+table gives each run's wall time in that CI run. Every run is one ngspice thread, but up to eleven
+ran side by side on the eight cores, so each wall time bounds its CPU time from above.
+
+| Bench | Runs | Wall time a run |
+|---|---|---|
+| transfer | 1 at tt, four decks side by side | 707 s |
+| levels | 3 corners | 654 s to 709 s |
+| wakeup | 3 corners | 818 s to 845 s |
+| active | 1 at tt | 352 s |
+| powerdown | 1 at ff_hot | 109 s |
+| offset | 90 (30 a corner) | median 37 s, longest 59 s, 55.9 min in all |
+| subdac | 3 corners | 71 s to 72 s |
+| az_loop | 3 corners | 2 s |
+| noise | 3 corners | 1 s |
+| bias_startup | 3 corners | 1 s |
+
+Outside CI, `sim subdac tt` took 54 s of CPU (user time) and the 90 offset runs 54 CPU minutes
+(`time`, 7 runs side by side).

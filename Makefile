@@ -19,11 +19,33 @@ RTL := rtl/sar_ctrl.sv
 COSIM_VVP := build/rtl/sar_ctrl_cosim.vvp
 NETLIST := build/logic/sar_ctrl.v
 
-.PHONY: all synth test test-logic test-gates test-cosim logic-power logic-leakage clean
+.PHONY: all synth levels test test-logic test-gates test-cosim logic-power logic-leakage crossings clean
 
 all: $(COSIM_VVP) $(NETLIST)
 
+# SET-UP
+# tools/setup.sh leaves the stamp, so a fresh clone runs it once and CI's own call counts.
+SETUP_STAMP := build/setup.stamp
+
+$(SETUP_STAMP): tools/setup.sh requirements.txt
+	bash tools/setup.sh
+
+# CONVERTER AT TYPICAL
+levels: $(SETUP_STAMP) all
+	signoff sim signoff/luzdriftsar.toml levels --corner tt --out build/signoff/levels-tt
+
 synth: $(NETLIST)
+
+# DAC ARRAY LAYOUT
+DAC_GDS := build/gds/dac_array.gds
+
+all: $(DAC_GDS)
+
+$(DAC_GDS): layout/dac_array.py
+	python3 layout/dac_array.py $@
+
+doc/dac_array_layout.png: layout/dac_array.py
+	python3 layout/dac_array.py $(DAC_GDS) --png $@
 
 # CO-SIMULATION IMAGE
 $(COSIM_VVP): rtl/sar_ctrl_cosim.sv $(RTL)
@@ -68,7 +90,7 @@ test-cosim: $(COSIM_VVP)
 	grep -q '^cosim_failures = 0$$' build/cosim/sar_ctrl_cosim.log
 
 # ALL TESTS
-test: test-logic test-gates test-cosim
+test: $(SETUP_STAMP) test-logic test-gates test-cosim
 	python3 -m pytest -q tests
 
 # LOGIC POWER
@@ -77,6 +99,12 @@ logic-power: $(NETLIST)
 
 logic-leakage: $(NETLIST)
 	flow/logic_power.sh leakage
+
+# CROSSINGS
+# Each block's shortest bench at the crossings of the specification's ranges, outside CI.
+# Figures go to build/crossings/figures.csv.
+crossings: $(SETUP_STAMP) all
+	python3 benches/crossings.py
 
 clean:
 	rm -rf build/rtl build/logic build/cosim

@@ -3,38 +3,95 @@ comparator offset after auto-zero
 .include comparator_fixture.inc
 
 * CONTROLS
-* The run starts in reset, as after power-down, because the operating point has a second
-* solution with top and cref near 1.4 V and the input pair off.
-* The input ramp moves the top plate from +3 mV to -3 mV in 60 latch cycles of 50 ns,
-* so one cycle is 0.1 mV. The trip is taken halfway between the last low and the first high decision.
-vaz az_src 0 pwl(0 {vdd} 1.2u {vdd} 1.2002u 0)
-vrst rst_src 0 pwl(0 {vdd} 50n {vdd} 50.2n 0)
-vlatch latch_src 0 pulse(0 {vdd} 1.425u 0.2n 0.2n 24.8n 50n)
+* Every run starts from the auto-zero operating point and makes one decision, timed as the first
+* trial of a conversion: az falls at 20 ns, the input steps one clock later (145 ns) and the
+* latch evaluates half a clock after that (207.5 ns). Only first decisions are used, because at
+* ff_hot a decision also depends on the ones before it.
+vaz az_src 0 pwl(0 {vdd} 20n {vdd} 20.2n 0)
+vrst rst_src 0 0
+vlatch latch_src 0 pwl(0 0 207.5n 0 207.7n {vdd})
 XBA az_src vss vss vdd vdd az sky130_fd_sc_hd__buf_2
 XBR rst_src vss vss vdd vdd rst sky130_fd_sc_hd__buf_2
 XBL latch_src vss vss vdd vdd latch sky130_fd_sc_hd__buf_2
 
-* TOP PLATE AND INPUT RAMP
+* TOP PLATE AND INPUT STEP
+.param level=1m
 XCT top bottom sky130_fd_pr__cap_mim_m3_1 w=50.9 l=50.9
 ctopwire top 0 50f $ top-plate routing estimate
-rsource bottom ramp 2k
-vramp ramp 0 pwl(0 0.9 1.25u 0.9 1.27u 0.90303 1.4u 0.90303 4.4u 0.89697)
+rsource bottom input 2k
+vinput input 0 pwl(0 0.9 145n 0.9 146n {0.9 + level})
 
 * COMPARATOR
 XPRE vdd vss vrefn top outp outn az rst ibias preamp
 XLAT vdd vss outp outn latch rst decision latch
 cdecision decision 0 10f
 
+* The operating point has a second solution with top and cref near 1.4 V and the input pair off.
+.nodeset v(top)=0.85 v(xpre.cref)=0.85
+
 .control
-save v(top) v(decision)
-tran 2n 4.4u
-meas tran top0 find v(top) at=1.24u
-meas tran top1 find v(top) at=1.39u
-let gain = (top1 - top0)/3.03m
-meas tran tflip when v(decision)=0.9 rise=1 from=1.4u
-let edge = 1.425u + 50n*floor((tflip - 1.425u)/50n) - 25n
-let trip = gain*3.03m*(1 - 2*(edge - 1.4u)/3u)
-let offset = trip*1000
+save v(vdd) v(top) v(outp) v(outn) v(decision)
+
+* COUPLING AND TRIAL-PHASE GAIN
+* A 1 mV step, read just before it and just before the latch edge.
+tran 1n 235n
+meas tran top0 find v(top) at=144n
+meas tran top1 find v(top) at=207n
+let output = v(outp) - v(outn)
+meas tran out0 find output at=144n
+meas tran out1 find output at=207n
+let coupling = (top1 - top0)/1m
+let trial_gain = abs((out1 - out0)/(top1 - top0))
+set coupling = "$&coupling"
+set trial_gain = "$&trial_gain"
+if (top0 lt 0.5) | (top0 gt 1.2)
+  echo "error: top starts at $&top0 V, outside the auto-zero state"
+  quit 1
+end
+
+* WINDOW
+* The decision is low above the trip and high below it. Both ends must agree with that, or the
+* trip is outside +-12.8 mV at the bottom plate and the run fails.
+alterparam level = 12.8m
+reset
+tran 1n 235n
+let decided = vecmax((v(decision) gt v(vdd)/2)*(time ge 220n))
+set above = "$&decided"
+alterparam level = -12.8m
+reset
+tran 1n 235n
+let decided = vecmax((v(decision) gt v(vdd)/2)*(time ge 220n))
+set below = "$&decided"
+if ($above ne 0) | ($below ne 1)
+  echo "error: no trip between -12.8 mV and +12.8 mV, decisions $above above and $below below"
+  quit 1
+end
+
+* BISECTION
+* Nine halvings leave an interval of 0.05 mV, and the trip is taken at its middle.
+set low = -12.8e-3
+set high = 12.8e-3
+set path = ( )
+repeat 9
+  let middle = ($low + $high)/2
+  set middle = "$&middle"
+  alterparam level = $middle
+  reset
+  tran 1n 235n
+  let decided = vecmax((v(decision) gt v(vdd)/2)*(time ge 220n))
+  if decided eq 1
+    set low = $middle
+  else
+    set high = $middle
+  end
+  set path = ( $path $&decided )
+end
+echo "bisection decisions: $path"
+
+let trip = ($low + $high)/2
+let offset = $coupling*trip*1000
 echo "offset_mv = $&offset"
+echo "offset_gain = $trial_gain"
+echo "offset_coupling = $coupling"
 .endc
 .end

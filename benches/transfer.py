@@ -6,7 +6,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches.converter import deck, run_all  # noqa: E402
 from measure.codes import read_codes  # noqa: E402
-from measure.linearity import endpoint_error_lsb  # noqa: E402
+from measure.linearity import endpoint_error_lsb, endpoint_gain_error_pct  # noqa: E402
 
 # 33 code centres across full scale, split over four runs of one thread each
 CODES = [6 + round(index * 1008 / 32) for index in range(33)]
@@ -28,6 +28,7 @@ def main():
 
     vin, codes = read_codes(folder / "codes.txt")
     print(f"error_lsb = {endpoint_error_lsb(vin, codes):.4f}")
+    print(f"gain_error_pct = {endpoint_gain_error_pct(vin, codes):.3f}")
 
 
 if __name__ == "__main__":

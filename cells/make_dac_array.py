@@ -7,10 +7,7 @@ from pathlib import Path
 UNIT = "sky130_fd_pr__cap_mim_m3_1 w=3 l=3"
 MAIN = {"b7": 128, "b6": 64, "b5": 32, "b4": 16, "b3": 8, "b2": 4, "b1": 2, "b0": 1}
 SUB = {"s1": 32, "s0": 16, "st": 16}
-DUMMIES = 80  # 20 x 20 grid around 320 active units
-
-BOTTOM_FF = 1.0  # met3 plate to substrate, area and fringe
-BIT_LINE_FF = {"b7": 60, "b6": 40, "b5": 30, "b4": 25, "b3": 20, "b2": 20, "b1": 20, "b0": 20, "s1": 25, "s0": 20, "st": 20}
+DUMMIES = 76  # ring of an 18 x 22 grid around 16 x 20 active units
 
 
 def units(prefix, plate, weights):
@@ -39,14 +36,6 @@ def lines():
     yield "* DUMMY RING"
     for index in range(DUMMIES):
         yield f"xdummy_{index} vss vss {UNIT}"
-    yield ""
-    yield "* ESTIMATED WIRE LOADS"
-    yield "ctop_wire top vss 60f $ met4 top-plate straps over 18 columns"
-    yield "csub_wire sub vss 5f $ short met4 run to the terminating unit"
-    for bit in [*MAIN, *SUB]:
-        count = MAIN.get(bit) or SUB[bit]
-        total = count * BOTTOM_FF + BIT_LINE_FF[bit]
-        yield f"c{bit}_wire {bit} vss {total:g}f $ {count} bottom plates and the bit line"
     yield ".ends dac_array"
 
 

@@ -15,26 +15,34 @@ XIR4 rstp rstb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.35 ad=0.145 as=0.145 pd
 * BIAS
 XMB0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror unit, moderate inversion at 2 uA
 XMB1 pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, 2 uA for the pfet bias
-XMB2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pfet mirror unit
+XMB2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pfet mirror unit, w=4 for a low Vdsat in the tail at ss_cold
 XMB3 ibias rstp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls ibias to vss in reset
 XMB4 pbias rstb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the pfet tail off in reset
 
 * FIRST STAGE
-XM1T0 tail1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the 16 uA tail
-XM1T1 tail1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the 16 uA tail
-XM1T2 tail1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the 16 uA tail
-XM1T3 tail1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the 16 uA tail
-XM1T4 tail1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the 16 uA tail
-XM1T5 tail1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the 16 uA tail
-XM1T6 tail1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the 16 uA tail
-XM1T7 tail1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the 16 uA tail
-XM1A o1p top tail1 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ lvt for headroom at 0.85 V input, near weak inversion
-XM1B o1n cref tail1 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ lvt for headroom at 0.85 V input, near weak inversion
-XR1A o1n vss vss sky130_fd_pr__res_high_po w=0.35 l=142 $ 140 kOhm, 8 uA keeps the second-stage input level, 6 ns pole
-XR1B o1p vss vss sky130_fd_pr__res_high_po w=0.35 l=142 $ 140 kOhm, 8 uA keeps the second-stage input level, 6 ns pole
-XSHP o1p azn shunt vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ shunt switch, pfet half
-XSHN o1p azp shunt vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ shunt switch, nfet half
-XRSH shunt o1n vss sky130_fd_pr__res_high_po w=0.35 l=300 $ 300 kOhm, lowers the first-stage gain in auto-zero for phase margin
+XM1T0 tail1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit of the 16 uA tail, w=4 keeps it saturated at ss_cold
+XM1T1 tail1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit of the 16 uA tail, w=4 keeps it saturated at ss_cold
+XM1T2 tail1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit of the 16 uA tail, w=4 keeps it saturated at ss_cold
+XM1T3 tail1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit of the 16 uA tail, w=4 keeps it saturated at ss_cold
+XM1T4 tail1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit of the 16 uA tail, w=4 keeps it saturated at ss_cold
+XM1T5 tail1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit of the 16 uA tail, w=4 keeps it saturated at ss_cold
+XM1T6 tail1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit of the 16 uA tail, w=4 keeps it saturated at ss_cold
+XM1T7 tail1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit of the 16 uA tail, w=4 keeps it saturated at ss_cold
+XM1A o1p top tail1 vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ lvt in weak inversion (gm/Id near 17), 0.65 V |Vgs| leaves the tail saturated at ss_cold
+XM1B o1n cref tail1 vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ lvt in weak inversion (gm/Id near 17), 0.65 V |Vgs| leaves the tail saturated at ss_cold
+XR1A o1n dioden vss sky130_fd_pr__res_high_po w=0.35 l=46 $ 46 kOhm on the diode, lower level gives the pair headroom at ff_hot and 1.7 V
+XR1B o1p diodep vss sky130_fd_pr__res_high_po w=0.35 l=46 $ 46 kOhm on the diode, lower level gives the pair headroom at ff_hot and 1.7 V
+XD1A0 dioden dioden vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit of the load diode, tracks the second-stage Vgs, so tail2 keeps 0.2 V or more
+XD1A1 dioden dioden vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit of the load diode, tracks the second-stage Vgs, so tail2 keeps 0.2 V or more
+XD1A2 dioden dioden vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit of the load diode, tracks the second-stage Vgs, so tail2 keeps 0.2 V or more
+XD1A3 dioden dioden vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit of the load diode, tracks the second-stage Vgs, so tail2 keeps 0.2 V or more
+XD1B0 diodep diodep vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit of the load diode, tracks the second-stage Vgs, so tail2 keeps 0.2 V or more
+XD1B1 diodep diodep vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit of the load diode, tracks the second-stage Vgs, so tail2 keeps 0.2 V or more
+XD1B2 diodep diodep vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit of the load diode, tracks the second-stage Vgs, so tail2 keeps 0.2 V or more
+XD1B3 diodep diodep vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit of the load diode, tracks the second-stage Vgs, so tail2 keeps 0.2 V or more
+XSHP o1p azn shunt vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ shunt switch, pfet half
+XSHN o1p azp shunt vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ shunt switch, nfet half
+XRSH shunt o1n vss sky130_fd_pr__res_high_po w=0.35 l=300 $ 300 kOhm, lowers the first-stage gain in auto-zero for phase margin at ss_cold
 C1A o1n vss 15f $ wire to second stage
 C1B o1p vss 15f $ wire to second stage
 
@@ -51,8 +59,8 @@ XM2T08 tail2 ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.
 XM2T09 tail2 ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the 24 uA tail
 XM2T10 tail2 ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the 24 uA tail
 XM2T11 tail2 ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the 24 uA tail
-XM2A outn o1p tail2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, low gm keeps the loop bandwidth down
-XM2B outp o1n tail2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, low gm keeps the loop bandwidth down
+XM2A outn o1p tail2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, l=1.25 keeps 60 degrees at ss_cold with the DAC source resistance in the loop
+XM2B outp o1n tail2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, l=1.25 keeps 60 degrees at ss_cold with the DAC source resistance in the loop
 XM2C0 outn cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load unit
 XM2C1 outn cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load unit
 XM2C2 outn cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load unit
@@ -69,8 +77,8 @@ XM2D5 outp cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 
 * off (top far above its auto-zero level), which otherwise left both outputs high and top held up.
 XM2BP outp ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, 2 uA
 XM2BN outn ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, 2 uA
-XR2A outp sense vss sky130_fd_pr__res_high_po w=0.35 l=75 $ 75 kOhm, output load and common-mode sense
-XR2B outn sense vss sky130_fd_pr__res_high_po w=0.35 l=75 $ 75 kOhm, output load and common-mode sense
+XR2A outp sense vss sky130_fd_pr__res_high_po w=0.35 l=150 $ 150 kOhm, output load and common-mode sense
+XR2B outn sense vss sky130_fd_pr__res_high_po w=0.35 l=150 $ 150 kOhm, output load and common-mode sense
 
 * COMMON-MODE FEEDBACK
 XMCD cmfb cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ CMFB diode, one load unit
@@ -79,20 +87,22 @@ XMCB vdd sense tailc vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=
 XMCT0 tailc ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the 4 uA CMFB tail
 XMCT1 tailc ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the 4 uA CMFB tail
 XMV0 vtopd rstp vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opens the divider in reset
-XMV1 vcm vcm vtopd vtopd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, sub-uA divider to vdd/2
-XMV2 vss vss vcm vcm sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, own well, matches XMV1
+XMV1 vcm vcm vtopd vtopd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/1, about 60 nA, settles vcm within 0.5 us of reset release
+XMV2 vss vss vcm vcm sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/1, own well, matches XMV1
 
 * AUTO-ZERO SWITCHES
-XSPN top azp outp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small for low charge injection
-XSPP top azn outp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small for low charge injection
-XSNN cref azp outn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the top-side switch
-XSNP cref azn outn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the top-side switch
+XSPN top azp outp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt, conducts at mid-rail at ss_cold, w=4 for the 400 ns restore
+XSPP top azn outp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt, conducts at mid-rail at ss_cold, w=8 for the 400 ns restore
+XSNN cref azp outn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the top-side switch
+XSNP cref azn outn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as the top-side switch
 
 * RESET CLAMPS
 XRT top rstp vrefn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset clamp
 XRC cref rstp vrefn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset clamp, same as XRT
 
 * REFERENCE CAPACITOR
+* 261 units and the wire match the extracted top plate (5.28 pF at 1 MHz) within 0.1%, so that
+* the switches' charge and the common-mode settling land equally on both sides.
 XC000 cref vrefn sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ DAC unit size
 XC001 cref vrefn sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ DAC unit size
 XC002 cref vrefn sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ DAC unit size
@@ -354,6 +364,5 @@ XC257 cref vrefn sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ DAC unit size
 XC258 cref vrefn sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ DAC unit size
 XC259 cref vrefn sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ DAC unit size
 XC260 cref vrefn sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ DAC unit size
-XC261 cref vrefn sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ DAC unit size
 C2 cref vss 40f $ wire across the capacitor array
 .ends

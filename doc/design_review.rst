@@ -88,3 +88,136 @@ keeps the failing case, the fix and the run that now covers it. A run named here
        rows.
      - The fault on ``subdac_step`` (one minute a corner). The CPU time of each bench is kept in
        the design notes.
+
+Review of the first release
+---------------------------
+
+The landed netlists, benches and the logs of a whole sign-off run on a clean clone were read at
+each corner. The table keeps each fault with its repair in the second release. A run written as
+``sim BENCH CORNER`` is ``signoff sim signoff/luzdriftsar.toml BENCH --corner CORNER``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - ``levels`` misses by 16.5 LSB at ss_cold, and ``restore`` leaves 24 mV on top 400 ns
+       after vin rises by 0.98 V. The class-A second stage under common-mode feedback gives half
+       its tail (about 9 uA) to the 5.1 pC.
+     - serious
+     - Partly mended. Both tails were also in triode at ss_cold, and the auto-zero switches were
+       below threshold at mid-rail. With the tails and switches resized, ``restore`` leaves
+       2.03 mV at ss_cold and 0.51 mV at tt. A slew boost that turns itself on met the restore
+       in auto-zero but drove both outputs to a rail in the trials (``levels`` 263 LSB at
+       ss_cold) and was taken out. The boost gated by az is a change of the architecture,
+       reviewed below (B1 to B6) and not built yet.
+     - ``restore`` and ``levels`` at every corner. Both stay in ``signoff/pending`` with their
+       figures.
+   * - R2
+     - The trial-phase gain is 18 at ff_hot against 72 at tt, because the first-stage outputs
+       follow the beta multiplier's current times the load resistors and put the lvt input pair
+       in triode.
+     - serious
+     - The first-stage load is 46 kOhm on an lvt nfet diode, which tracks the second stage's
+       Vgs, and the input pair is 48/0.5 in weak inversion. The gain is 56.4, 56.9 and 51.0 at
+       tt, ss_cold and ff_hot, and 37.2 at ff_hot with 1.7 V (a spread of 1.53).
+     - ``noise`` (``trial_gain``) and ``offset`` (``offset_gain``) at every corner, and
+       ``make crossings``.
+   * - R3
+     - The offset bench drops samples whose decision starts high (9 of 30 at ff_hot), and its
+       60 decisions a run measure the comparator's history, since at ff_hot a decision depends on
+       the ones before it.
+     - serious
+     - One decision a run, timed as the first trial of a conversion, from the auto-zero
+       operating point. Two runs at +-12.8 mV must decide opposite ways or the sample fails, then
+       nine halvings. ``offset_gain`` is printed beside each offset.
+     - ``offset``, 30 samples a corner, every sample measured or failed.
+   * - R4
+     - Noise at ff_hot is 0.43 mV rms against 0.35 mV, from the gain collapse of R2.
+     - moderate
+     - Mended by R2 in the circuit. The bench prints each of its parts and adds the latch's own
+       noise over the trial-phase gain as a bounded estimate.
+     - ``noise`` at every corner, and ``make crossings``.
+   * - R5
+     - The preamplifier's second operating point (top and cref near 1.4 V, input pair off) is
+       listed, but no bench starts there.
+     - moderate
+     - ``second_state`` starts the preamplifier in that state under the converter's own
+       power-down release. The rst clamps leave it at every corner, and awake the redesigned
+       preamplifier leaves it within 1 us.
+     - ``second_state`` and its row ``preamp_leaves_second_state`` at every corner.
+   * - R6
+     - A new user needs four commands before the converter runs.
+     - moderate
+     - ``make levels`` installs, builds and runs the converter at typical, and ``make test``
+       installs, builds and runs the tests. tools/setup.sh runs once through a stamp file.
+     - Both commands on a fresh clone.
+
+Review of the az-gated slew boost
+---------------------------------
+
+The slew boost of R1, gated off by the existing azp and azn while az is low, was reviewed before
+it is built, against the specification and the plan, by working its worst cases by hand. No
+circuit was simulated for the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The gating pfet had its gate on azn and the gating nfet on azp. azp equals az, so both
+       conduct while az is high. The boost would be held off through track and left free in the
+       trials, which brings back both known failures.
+     - serious
+     - The pfet's gate goes on azp and the nfet's on azn. Power-down then holds both mirrors off.
+     - ``restore`` and ``levels`` at every corner once built.
+   * - B2
+     - The proposal builds on a first stage with a 56 kOhm load, which puts the input pair in
+       triode at ff, 1.7 V, 70 C (gain 16.9, noise 0.408 mV).
+     - moderate
+     - Build the gating on the present first stage (46 kOhm, second-stage pair 2/1.25), with the
+       second-stage tail at 20 uA to pay for the detector's 4 uA. The detector costs about
+       2 degrees of margin at ss_cold (63.5 degrees now), which must be measured.
+     - ``az_loop``, ``noise``, ``restore`` and ``offset`` at every corner and at ff, 1.7 V, 70 C.
+   * - B3
+     - The proposal has no figure at any crossing, and the boost current follows the bias
+       current, which is lowest with passives high while the charge is largest there.
+     - moderate
+     - Run restore, az_loop and noise at the three crossings and keep each as a row, or list it.
+     - ``make crossings``.
+   * - B4
+     - No bench shows the second stage's common-mode loop stable. By hand its gm is about
+       210 uS, which crosses near 170 MHz on the 0.2 pF of the trial phase against a cmfb pole
+       of 6 to 20 MHz. A dominant cmfb pole would need about 5.6 nF.
+     - moderate, present before the boost
+     - Cut the loop's gm to about 10 uS or less in the trial phase, or use a scheme that does not
+       load the outputs differentially. Add an .ac of the common-mode loop with az high and low
+       as a stability row.
+     - Not built. Listed in ``signoff/pending``.
+   * - B5
+     - The az falling edge is not a common-mode kick, because the dummies on outn match only
+       drain capacitance. About 0.23 fC differs, at most 0.044 mV on top by hand.
+     - minor
+     - No circuit change.
+     - The mean of ``offset``.
+   * - B6
+     - ``restore`` holds az high, so it cannot show the boost's turn-on when az rises, about
+       2.5 ns to 10 ns by hand.
+     - minor
+     - No circuit change. ``levels`` at ss_cold is the acceptance run.
+     - ``levels`` at ss_cold.
+
+Checked and found sound by hand: the boost is free in every track and gated from the sampling edge
+through the last trial, the gating devices hold every mirror off in the trials, the detector's
+mismatch (about 7 mV against a trip near 40 mV) gives no false boost, the az buffers gain 3% to 7%
+of load, and the active power stays near 125 uW against 150 uW.

@@ -8,6 +8,27 @@ def _largest_magnitude(values):
     return float(np.max(np.abs(values)))
 
 
+def _endpoint_errors(vin, codes, vrefn, lsb):
+    # Code errors against a truncating SAR, and their means at the lowest and the highest
+    # level, where repeated conversions of one end level are averaged.
+    vin = np.asarray(vin, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if vin.shape != codes.shape or vin.ndim != 1:
+        raise ValueError("vin and codes must be one-dimensional and of equal length")
+    if lsb <= 0:
+        raise ValueError(f"lsb must be positive, got {lsb}")
+    if not np.all(np.isfinite(vin)) or not np.all(np.isfinite(codes)):
+        raise ValueError("vin or codes hold a value that is not finite")
+
+    low = vin.min()
+    high = vin.max()
+    if high <= low:
+        raise ValueError("the end-point fit needs at least two distinct levels")
+
+    error = codes - ((vin - vrefn) / lsb - 0.5)
+    return vin, error, low, high, error[vin == low].mean(), error[vin == high].mean()
+
+
 def endpoint_error_lsb(vin, codes, vrefn=0.4, lsb=1 / 1020):
     """Largest code error in LSB after an end-point fit.
 
@@ -16,25 +37,18 @@ def endpoint_error_lsb(vin, codes, vrefn=0.4, lsb=1 / 1020):
     errors at the lowest and the highest level is then removed, so offset and
     gain error drop out. Repeated conversions of one end level are averaged.
     """
-    vin = np.asarray(vin, dtype=float)
-    codes = np.asarray(codes, dtype=float)
-    if vin.shape != codes.shape or vin.ndim != 1:
-        raise ValueError("vin and codes must be one-dimensional and of equal length")
-    if lsb <= 0:
-        raise ValueError(f"lsb must be positive, got {lsb}")
-    if not np.all(np.isfinite(vin)):
-        raise ValueError("vin holds a value that is not finite")
-
-    low = vin.min()
-    high = vin.max()
-    if high <= low:
-        raise ValueError("the end-point fit needs at least two distinct levels")
-
-    error = codes - ((vin - vrefn) / lsb - 0.5)
-    error_low = error[vin == low].mean()
-    error_high = error[vin == high].mean()
+    vin, error, low, high, error_low, error_high = _endpoint_errors(vin, codes, vrefn, lsb)
     line = error_low + (error_high - error_low) * (vin - low) / (high - low)
     return _largest_magnitude(error - line)
+
+
+def endpoint_gain_error_pct(vin, codes, vrefn=0.4, lsb=1 / 1020):
+    """Gain error in percent of the end-point line against the ideal slope of 1 / lsb.
+
+    Positive when the codes span more than the ideal over the same levels.
+    """
+    _, _, low, high, error_low, error_high = _endpoint_errors(vin, codes, vrefn, lsb)
+    return 100 * (error_high - error_low) * lsb / (high - low)
 
 
 def _sine_widths(hits):

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import dnl_from_histogram, endpoint_error_lsb, read_codes, sndr_db
+from measure import dnl_from_histogram, endpoint_error_lsb, endpoint_gain_error_pct, read_codes, sndr_db
 from measure.spectrum import largest_bin
 
 CASES = Path(__file__).parent / "cases" / "measure"
@@ -98,6 +98,33 @@ def test_endpoint_picks_largest_magnitude(errors, worst):
 def test_endpoint_needs_two_levels():
     with pytest.raises(ValueError, match="two distinct levels"):
         endpoint_error_lsb(level([5, 5]), np.array([5, 6]))
+
+
+# GAIN ERROR
+
+@pytest.mark.parametrize("high_code, gain_error", [(937, 3.0), (883, -3.0), (910, 0.0)])
+def test_gain_error_of_known_slope(high_code, gain_error):
+    # Levels at codes 10, 460 and 910, read 5 codes high at the bottom, with a bow of 4 codes in
+    # the middle that the end-point line ignores. 27 codes more over 900 is +3%.
+    vin = level([10, 460, 910])
+    codes = np.array([15, 469, high_code + 5])
+    assert endpoint_gain_error_pct(vin, codes) == pytest.approx(gain_error, abs=1e-9)
+
+
+def test_gain_error_averages_repeated_end_levels():
+    vin = level([10, 910, 910])
+    codes = np.array([10, 936, 938])
+    assert endpoint_gain_error_pct(vin, codes) == pytest.approx(27 / 900 * 100, abs=1e-9)
+
+
+@pytest.mark.parametrize("vin, codes, message", [
+    (level([10, 910]), np.array([10]), "equal length"),
+    (level([10, 910]), np.array([10, np.nan]), "not finite"),
+    (level([10, 10]), np.array([10, 11]), "two distinct levels"),
+])
+def test_gain_error_rejects_bad_input(vin, codes, message):
+    with pytest.raises(ValueError, match=message):
+        endpoint_gain_error_pct(vin, codes)
 
 
 # DNL

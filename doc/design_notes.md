@@ -85,6 +85,135 @@ Figures name the run that made them. A run written as `sim BENCH CORNER` is
   (0.30 mV) dominates. The faster first stage took tt from 0.335 mV to 0.309 mV but left ff_hot
   where it was.
 
+## Preamplifier, second release
+
+A run written as `sim BENCH CORNER` below is on the extracted DAC array unless it says otherwise.
+The redesign keeps the topology of the first release. Its changes are listed in the order in which
+the faults were found.
+
+- An .op of the noise deck at ss_cold, with every device shown, found both tails in triode, not
+  only the ff_hot input pair. The first-stage tail had 0.126 V across it (Vdsat 0.178 V, 9.9 uA
+  instead of 12.2 uA) and the second-stage tail 0.066 V (13.5 uA instead of 18 uA), because the
+  first-stage outputs sat at 0.755 V. Half of the ss_cold restore miss came from this. The pfet
+  tail and pbias units are now 4/2 (Vdsat 0.13 V at ss_cold) and the input pair lvt 48/0.5 in
+  weak inversion (|Vgs| 0.62 V at ss_cold instead of 0.74 V).
+- The first-stage outputs followed the beta multiplier's current times the load resistors, which
+  tracks the thermal voltage, so at ff_hot they rose to 1.30 V and put the input pair in triode
+  (design review R2). The load is now 46 kOhm in series with a diode of four lvt nfets, which
+  tracks the second stage's Vgs. The outputs sit at 1.00 V, 1.06 V and 1.12 V at ss_cold, tt and
+  ff_hot, and the second-stage tail keeps 0.26 V to 0.40 V. With the second-stage load raised
+  from 75 kOhm to 150 kOhm, the trial-phase gain in `noise` is 56.4, 56.9 and 51.0 at tt, ss_cold
+  and ff_hot, against 72, 60 and 18 before. At ff_hot with 1.7 V it is 37.2 (`signoff sim
+  signoff/luzdriftsar.toml noise --corner ff_hot --at vdd=1.7`), which puts the spread over the
+  corners and that crossing at 1.53, just over the factor of 1.5 aimed at. A 56 kOhm load left
+  the pair in triode again at that crossing (gain 16.9, noise 0.408 mV), and 40 kOhm gave
+  0.316 mV against 0.323 mV at 46 kOhm.
+- The auto-zero switches were 0.15 um regular devices, and at ss_cold both halves were below
+  threshold at mid-rail (nfet Vth 0.96 V with body effect, pfet 1.05 V, 0.87 V of drive), about
+  70 kOhm each. The common-mode time constant of top was 420 ns, and the restore residue followed
+  the common mode. They are lvt now, nfet 4/0.15 and pfet 8/0.35.
+- cref was 5.29 pF against 5.14 pF on top, so every common-mode movement of the two left 3% of
+  itself as a difference. With the extracted array top is 5.28 pF, and cref is 261 units.
+- The vcm divider of 1/20 pfets carried a few nA at ss_cold and was kicked by 80 mV when the bias
+  started, so vcm settled over microseconds. top read 0.780 V in `restore` at ss_cold against
+  0.834 V from the .op. The divider uses 2/1 pfets now (about 60 nA) and settles within 0.5 us of
+  rst falling.
+- With the schematic array's wire loads removed, `az_loop` at ss_cold gave 43.4 deg on the first
+  release's preamplifier. Above about 5 MHz the DAC plates pass the loop through to the
+  bottom-plate switches and the 2 kOhm source, so the loop gain flattens near A1 gm2 Rb (Rb about
+  9 kOhm) and crosses 0 dB near 90 MHz. The extracted array rolls that plateau off again. The
+  second-stage pair is 2/1.25, which gives 63.5 deg at ss_cold (`sim az_loop ss_cold`).
+
+### Restore, second attempt: a slew boost
+
+The second attempt at the restore (the first was the faster first stage and the output bleeders
+of the first release) was a slew boost that turns itself on from the large signal. A small lvt
+nfet pair on the first-stage outputs, on its own 4 uA tail, feeds two nodes held near vdd by pfet
+threshold sources of 1.5 times its balanced current. The excess, which appears once the second
+stage is steered by more than about 0.1 V, is mirrored onto outp by 64 pfet and 40 nfet units.
+
+- Sensing the first-stage branch currents left the down step at 0.20 mV at tt, because the
+  pair's common source follows top down and the conducting side clips at the diode level. The
+  boost senses the second stage's input instead.
+- The pull-down path turned off slowly and overshot top by 0.8 mV for 100 ns. l=0.15 mirror
+  units and a 1 uA sink on their gate node gave 0.045 mV and 0.036 mV at tt.
+- 0.15 um pfet units leaked 0.24 uA into outp at ff_hot (0.5 mV of settled top minus cref). They
+  are 0.25 um long in that variant.
+- The boost units loaded outp with about 100 fF more than outn, which turned the trial phase's
+  common-mode swing into a differential one. Dummy units on outn, and a detector on its own tail
+  so that a boost can never exceed it, mended that.
+
+On its own the variant met restore with margin (worst 0.0011 mV, 0.041 mV and 0.00007 mV at tt,
+ss_cold and ff_hot), with 113.0, 62.8 and 105.8 deg of phase margin and 0.250, 0.226 and
+0.277 mV of noise. In the converter `sim levels ss_cold` gave 263 LSB (levels 140, 330 and 690
+read as 255, 496 and 768), and `sim active tt` did not finish within the bench's 30 minutes. In
+the trial phase the outputs carry about 0.2 pF instead of the 5 pF of top and cref, so the boost,
+sized for 5 pC, drove both outputs to one rail (1.44 V, then 0.09 V, in a sequence of top steps
+on the preamplifier alone at ss_cold). The boost was taken out of the netlist. It is safe only
+when gated off while az is low, which is a new switch and so a change of the architecture (see
+the design review).
+
+Without the boost, `sim restore` leaves 0.050 mV and 0.510 mV after the up and down steps at tt,
+2.03 mV and 1.02 mV at ss_cold, and under 0.01 mV at ff_hot, against 0.098 mV. The restore row
+and levels at ss_cold stay in signoff/pending with these figures.
+
+### Open
+
+- Once az opens, the second stage's common-mode loop oscillates by about +-80 mV at 9 MHz,
+  because it was compensated by the 10 pF of top and cref and in the trial phase the outputs
+  carry about 0.2 pF. The first release's preamplifier does the same (an offset sample at tt).
+- From top and cref at 1.4 V, the preamplifier leaves its second operating point in 0.2 us to
+  1 us (up to over 3 us at ss_cold before), and the converter's sequence leaves it at every
+  corner (`second_state`). Whether the second solution still exists is not shown.
+- With mismatch, top starts at 0.799 V in one ss_cold sample of `offset`, at the edge of the
+  0.8 V floor of the auto-zero level.
+- Trial-phase recovery within 50 ns was checked only as the sign of every trial in a sequence
+  of top steps, which came out right. Its 0.1 LSB measure was not conclusive.
+
+## Drawn DAC array
+
+The array is drawn by layout/dac_array.py (klayout.db) as a 16 x 20 core of 3 um x 3 um
+cap_mim_m3_1 units inside a ring of 76 dummies on vss, 102.6 um x 110.8 um (11,368 um2). The
+lower ten rows are the upper ten turned by 180 degrees, so every bit is point-symmetric about
+the centre. The 64 sub-DAC units fill the four middle rows. Bit lines run on met2 under the met3
+plates of their own row, so the plates shield them from the met4 top-plate straps. A run written
+as `array run` is `signoff run signoff/dac_array.toml`.
+
+- In the first extraction every bottom plate was its own net (333 nets against 14 in LVS). The
+  met3 tabs of the bit-line taps were drawn on the wrong side of the track, so no via2 met met3.
+  The sign was fixed.
+- The first matched extraction gave 3.83 fF from sub to top, because the sub straps ran 4 um
+  beside the top straps of the neighbouring rows, inside Magic's 8 um coupling halo. That
+  coupling is in parallel with the terminating unit, about 0.4 LSB of step error by hand. The
+  sub-DAC rows now sit 6.2 um from the main rows (0.34 fF left). The same slip is the planted
+  layout fault `sub_straps_beside_top`, caught at 0.45 to 0.65 LSB by the array row.
+- With the wider gap the strap fringe of sub went to the substrate, 14.8 fF in all. Plate wings
+  of 0.6 um, which leave 0.8 um of bare field under a strap, brought it to 13.5 fF.
+- s1, s0 and st then had 0.3 to 0.6 fF of direct coupling to top, and b0 was 0.89% heavy,
+  because the top spine ran 0.16 um from the first column. It was moved 3 um away. The array
+  bench then gave a step error of 0.099 LSB at tt, because the terminating unit had 20.13 fF
+  against 20.60 fF for a main unit with its strap coupling. The terminating unit is now strapped
+  like a main unit (20.82 fF), which gave 0.0037 LSB.
+- Magic's rules found 1,887 capm.11 violations (MIM spacing to unrelated met3 under 1.34 um)
+  where the KLayout deck had passed. The wings were narrowed to 0.5 um.
+- The first `subdac` run at tt with the extracted array gave 0.185 LSB at the mid-scale step.
+  The met2 bit lines then ran in channels between the rows, where they coupled to the top
+  straps at 0.0025 fF/um and made b7 about 0.3 LSB light against the rest. The channels were
+  removed and the bit lines moved under the plates, which also shrank the array from 15,273 um2
+  to 11,368 um2. `subdac` at tt then gave 0.040 LSB.
+- Moving the terminating unit's top connection onto its own wing was tried and reverted, since
+  it made both steps worse (0.0387 and 0.0416 LSB at tt in the array run).
+- The parasitic of sub is 12.2 fF, above the 10 fF that the sizing assumed. The remainder is the
+  met4 strap's fringe over each sub unit, about 0.17 fF a unit, and strap width or position did
+  not move it. The step rows hold with margin.
+
+The array run passes DRC in both decks, LVS (396 devices, 14 ports) and the array row. Its
+figures, with the extracted top-plate parasitic of 33.3 fF and every main bit's weight within
+0.12%, are in the README. The extracted netlist keeps each of the 396 units as its own device.
+The planted fault `subdac_without_termination` now leaves out st in both the layout script and
+the schematic generator, so LVS still matches and the converter's `subdac` row catches it
+(0.92 LSB at tt on a patched copy).
+
 ## Power-down
 
 - The first `powerdown` run at ff_hot drew 429 nA against 100 nA. Probes on each block's vdd in an
@@ -115,6 +244,41 @@ Figures name the run that made them. A run written as `sim BENCH CORNER` is
 - The first code read-out in ngspice's control language weighted each bit with
   `(bit_level > supply / 2)`, which returned the threshold, not 0 or 1, so the codes came out as
   fractions (10.8 for 12). The read-out now rounds bit_level / supply.
+- The offset bench of the first release read 60 decisions a run on a ramp and missed every
+  sample whose decision started high, because `meas ... when v(decision)=0.9 rise=1` finds
+  nothing when the signal starts above the threshold (9 of 30 at ff_hot in CI). A staircase
+  version with a latch in a known state showed a worse fault at ff_hot: a decision there also
+  depends on the decisions before it. In sample 3 the coarse staircase tripped near +6 mV, while
+  the fine one, started high, was high down to +6.6 mV, low from +6.6 mV to +6.0 mV and high again
+  below, with no drift of top when the input was held. Any bench that reads many decisions in a
+  run measures that history. The bench now makes one decision a run, timed as the first trial of
+  a conversion (az falls at 20 ns, the input steps at 145 ns, the latch evaluates at 207.5 ns),
+  from the auto-zero operating point. Two runs at +-12.8 mV at the bottom plate must decide
+  opposite ways, or the sample fails, and nine halvings leave 0.05 mV. A first 1 mV run gives the
+  coupling to top and the trial-phase gain, printed as `offset_gain`. A sample takes about 35 s
+  of CPU against 97 s for the old bench on the same loaded machine.
+- The old offset bench started from reset and gave the loop 1.2 us of auto-zero, where top had
+  not reached the loop's own level, which creeps for microseconds (0.787 V at ss_cold 2 us after
+  reset in `restore`, 0.91 V to 0.95 V in the auto-zero .op). Its passing ss_cold figure came
+  from that unsettled state. The new bench starts from the .op, the state that repeated
+  auto-zero phases move towards.
+- In the noise bench a `save` placed before the latch's timing transient applied to the later
+  .noise run too ("no data saved for Noise analysis"). The deck saves nothing now. The bench
+  prints each part (`noise_trial_mv`, `noise_sampled_mv`, `noise_ktc_mv`, `noise_latch_mv`) and
+  `trial_gain`. The latch part is a bounded estimate: a .noise of a copy of the latch's tail
+  switch and input pair at the preamplifier's trial-phase output levels, integrated to 1/(2T),
+  where T runs from the clock edge until an output has fallen 0.3 V, which is short, so the
+  estimate is high.
+- `second_state` starts the preamplifier with top and cref at 1.4 V and both outputs near vdd,
+  under the converter's own power-down release, and compares top 1.5 us after rst falls with the
+  same sequence from the ordinary power-down state (row `preamp_leaves_second_state`, within
+  20 mV). With the first release's preamplifier the sequence left the state at every corner,
+  because rst holds top and cref on vrefn in power-down. Started awake at ss_cold, that
+  preamplifier left it only slowly (top at 1.01 V 1.5 us after release and 0.90 V after 6 us,
+  against 0.786 V).
+- `make levels` on a fresh clone stopped at signoff's 30-minute limit of a run (29 min of CPU),
+  while four simulations of other blocks shared the machine. CI ran the same bench in 654 s to
+  709 s. The levels bench now allows 45 minutes.
 
 ## Logic
 

@@ -29,54 +29,74 @@ doc/datasheet.md.
 
 ## Results
 
-All figures below come from the sign-off run in CI of the first release (commit 345eca3,
-`signoff run signoff/luzdriftsar.toml` on a clean clone), simulated from the SPICE schematics
-with estimated wire loads. No block is drawn yet, so no figure is from an extracted layout, and
-the model rows wait for the real-number model.
+The second release draws the DAC array (layout/dac_array.py, 102.6 um x 110.8 um), checks it clean
+in both DRC decks and by LVS, and simulates the extracted array in place in every
+whole-converter bench. The other blocks are still simulated from their SPICE schematics with
+estimated wire loads, so a figure's source is written as schematic with the extracted array.
+Each figure names its run. `CI b5b716c` is `bash .ci/run` on a clean clone of commit b5b716c,
+and `sim BENCH CORNER` is `signoff sim signoff/luzdriftsar.toml BENCH --corner CORNER` on the
+netlists of that commit.
 
-| Row | Limit | Result | Worst corner | Source | Status |
-|---|---|---|---|---|---|
-| transfer, 33 DC levels, end-point fit | at most 2 LSB | 0.0075 LSB | tt | schematic | met |
-| levels, back to back, low and high alternating | at most 2 LSB | 0.87 LSB at tt, 1.0 LSB at ff_hot, 16.5 LSB at ss_cold | ss_cold | schematic | missed at ss_cold |
-| wakeup, conversion 2 us after release | at most 2 LSB | 0 LSB at every corner | all | schematic | met |
-| sub-DAC step error | at most 0.1 LSB | 0.060 LSB | ff_hot | schematic | met |
-| comparator offset, mean and 3 sigma, 30 samples a corner | within 2 mV | 1.23 mV at tt, 1.05 mV at ss_cold; at ff_hot 9 of 30 samples did not trip within the bench's 3 mV window and the other 21 give 3.6 mV | ff_hot | schematic | missed at ff_hot |
-| comparator noise, .noise estimate | at most 0.35 mV rms | 0.43 mV rms | ff_hot | schematic | missed |
-| auto-zero loop phase margin | at least 60 deg | 63.6 deg | ss_cold | schematic | met |
-| bias start-up | at most 1 us | 0.41 us | ss_cold | schematic | met |
-| power-down current, 1.9 V, 70 C | at most 100 nA (stretch 20 nA) | 11.3 nA | ff_hot | schematic and fast Liberty | met, stretch met |
-| active power at 500 kS/s | at most 150 uW | 112.7 uW | tt | schematic and OpenSTA | met |
-| SNDR, DNL, missing codes, model agreement | see the specification | not built | | model | open |
-| logic bench and flow | see the specification | not built | | logic | open |
+| Row | Limit | Result | Worst corner | Run | Source | Status |
+|---|---|---|---|---|---|---|
+| transfer, 33 DC levels, end-point fit | at most 2 LSB | 0.0075 LSB | tt | CI b5b716c | schematic, extracted array | met |
+| converter gain error from the end-point fit | none | 0.000% | tt | CI b5b716c | schematic, extracted array | printed |
+| levels, back to back, low and high alternating | at most 2 LSB | 0.003 LSB at tt, 0.87 LSB at ff_hot, 12.0 LSB at ss_cold | ss_cold | CI b5b716c | schematic, extracted array | missed at ss_cold |
+| wakeup, conversion 2 us after release | at most 2 LSB | 0 LSB at every corner | all | CI b5b716c | schematic, extracted array | met |
+| sub-DAC step error in the converter | at most 0.1 LSB | 0.040 LSB at tt, 0.041 LSB at ss_cold, 0.039 LSB at ff_hot | ss_cold | CI b5b716c | schematic, extracted array | met |
+| comparator offset, mean and 3 sigma, 30 samples a corner | within 2 mV | mean -0.08, 0.03 and 0.08 mV, sigma 0.28, 0.18 and 0.30 mV at tt, ss_cold and ff_hot, every sample measured | ff_hot | CI b5b716c (run logs) | schematic | met |
+| comparator noise, .noise estimate | at most 0.35 mV rms | 0.279 mV at tt, 0.252 mV at ss_cold, 0.311 mV at ff_hot | ff_hot | CI b5b716c | schematic | met |
+| auto-zero loop phase margin | at least 60 deg | 112.2 deg at tt, 63.5 deg at ss_cold, 105.9 deg at ff_hot | ss_cold | CI b5b716c | schematic, extracted array | met |
+| bias start-up | at most 1 us | 0.20 us at tt, 0.41 us at ss_cold, 0.12 us at ff_hot | ss_cold | CI b5b716c | schematic | met |
+| power-down current, 1.9 V, 70 C | at most 100 nA (stretch 20 nA) | 10.4 nA | ff_hot | CI b5b716c | schematic, extracted array, fast Liberty | met, stretch met |
+| active power at 500 kS/s | at most 150 uW | 112.6 uW | tt | sim active tt | schematic, extracted array, OpenSTA | met |
+| preamplifier leaves its second operating point (own row) | within 20 mV | 0 mV at every corner and crossing | | make crossings; CI b5b716c | schematic, extracted array | met |
+| top-plate restore 400 ns after a 0.98 V step (own target) | at most 0.098 mV | 0.51 mV at tt, 2.03 mV at ss_cold, under 0.01 mV at ff_hot | ss_cold | sim restore, each corner | schematic, extracted array | missed |
+| SNDR, DNL, missing codes, model agreement | see the specification | not built | | | model | open |
+| logic bench and flow | see the specification | not built | | | logic | open |
 
-Every unmet row stands in `signoff/pending` with its reason.
+The drawn array alone (`signoff run signoff/dac_array.toml` in CI b5b716c, extracted):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| sub-DAC step error (row array_subdac_step, at most 0.1 LSB) | 0.022 LSB | 0.026 LSB | 0.018 LSB |
+| gain error, Cp / (Ctot + Cp) | 0.63% | 0.54% | 0.75% |
+| top-plate parasitic Cp | 33.3 fF | 33.3 fF | 33.3 fF |
+| parasitic of sub | 12.2 fF | 12.2 fF | 12.2 fF |
+| largest main-bit weight error | 0.10% (b1) | 0.09% (b1) | 0.12% (b1) |
+
+The converter's own gain error after the end-point fit is nil, because the top-plate parasitic
+scales the sampled input and the DAC steps alike. The array's gain error of 0.54% to 0.75%
+instead scales the comparator's offset and noise as referred to vin.
+
+Every unmet row stands in `signoff/pending` with its reason, and so does every part of the
+specification not built yet.
 
 ## Set-up and use
 
-Two commands set up a fresh machine of this project's kind (Debian with the EDA tools and the
-sky130A PDK in $PDK_ROOT, as root) and build the logic from source:
+On a fresh machine of this project's kind (Debian with the EDA tools and the sky130A PDK in
+$PDK_ROOT, as root), one command installs what is missing, builds the logic and the drawn DAC
+array, and runs the converter on transistors at the typical corner over eight DC levels, converted
+back to back, printing the largest code error after an end-point fit:
 
 ```
-bash tools/setup.sh
-make
+make levels
 ```
 
-This runs the converter on transistors at the typical corner over eight DC levels, converted
-back to back, and prints the largest code error after an end-point fit:
-
-```
-signoff sim signoff/luzdriftsar.toml levels --corner tt
-```
-
-This runs the tests (the measurement package, the logic's testbench in Icarus on the RTL and on
-the synthesised netlist, and the co-simulation port order in ngspice):
+The other installs and builds the same way and runs the tests (the measurement package, the
+logic's testbench in Icarus on the RTL and on the synthesised netlist, and the co-simulation port
+order in ngspice):
 
 ```
 make test
 ```
 
-`signoff` is a tool that the project needs and does not contain. It judges the benches, rows and
-planted faults of `signoff/luzdriftsar.toml` against the specification's limits
+tools/setup.sh runs once, through the stamp build/setup.stamp. `make crossings` runs each
+block's shortest bench at the crossings of the specification's ranges, outside CI.
+
+`signoff` is a tool that the project needs and does not contain. It judges the benches, rows,
+layout and planted faults of `signoff/luzdriftsar.toml` (the converter) and
+`signoff/dac_array.toml` (the drawn array) against the specification's limits
 (`signoff run signoff/luzdriftsar.toml`). Only its last line `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, each row with its
 reason.
@@ -85,11 +105,12 @@ reason.
 
 | Folder | Contents |
 |---|---|
-| cells | one subcircuit a file, and the top level luzdriftsar.spice |
+| cells | one subcircuit a file, the top level luzdriftsar.spice, and the generator of the array's schematic |
+| layout | dac_array.py, the klayout.db script that draws the DAC array |
 | rtl | sar_ctrl and its co-simulation wrapper, with the logic's testbench |
 | benches | ngspice decks and command benches |
 | measure | Python measurement package (end-point fit, DNL and missing codes, SNDR, code files) |
 | tests | pytest tests, test cases and planted faults |
 | flow | synthesis and OpenSTA scripts for sar_ctrl |
-| signoff | configuration, the copied limits and the pending list |
-| doc | datasheet, design notes and the design review |
+| signoff | configurations, the copied limits and the pending list |
+| doc | datasheet, design notes, design review and the layout plot |

@@ -153,9 +153,12 @@ on the preamplifier alone at ss_cold). The boost was taken out of the netlist. I
 when gated off while az is low, which is a new switch and so a change of the architecture (see
 the design review).
 
-Without the boost, `sim restore` leaves 0.050 mV and 0.510 mV after the up and down steps at tt,
-2.03 mV and 1.02 mV at ss_cold, and under 0.01 mV at ff_hot, against 0.098 mV. The restore row
-and levels at ss_cold stay in signoff/pending with these figures.
+The third attempt is the netlist now in cells/preamp.spice, without the boost, where the tails
+and the auto-zero switches are out of triode. `sim restore` leaves 0.050 mV and 0.510 mV after
+the up and down steps at tt, 2.03 mV and 1.02 mV at ss_cold, and under 0.01 mV at ff_hot, against
+0.098 mV. `sim levels` gives 0.003 LSB at tt, 0.87 LSB at ff_hot and 12.0 LSB at ss_cold, where
+level 505 is read as 517 after level 690 (16.5 LSB in the first release). The restore and levels
+at ss_cold stay in signoff/pending with these figures.
 
 ### Open
 
@@ -298,7 +301,63 @@ the schematic generator, so LVS still matches and the converter's `subdac` row c
 - The gate-level reset check 1 ns after an asynchronous reset came too early for unit-delay
   cells. It waits 5 ns.
 
+## Crossings
+
+`make crossings` runs each block's shortest bench once at the crossings that the specification's
+ranges allow, outside CI. Slow and cold is the sign-off run's ss_cold (ss, 1.7 V, -20 C, passives
+high). benches/crossings.toml adds the other three: ff, 1.7 V, 70 C with passives low, ss, 1.7 V,
+-20 C with passives low, and ff, 1.9 V, 70 C with passives high. Each figure below comes from
+`signoff sim benches/crossings.toml BENCH --corner CORNER --out build/signoff/crossings/BENCH-CORNER`
+(offset with `--samples 3 -j 1`), run by `python3 benches/crossings.py --jobs 3` on commit b5b716c
+with the extracted DAC array. The whole converter's levels, transfer, wakeup and active benches
+take 30 to 50 minutes a corner and are not in it.
+
+| Bench | Figure | ss_cold | ff, 1.7 V, 70 C | ss, passives low | ff, passives high |
+|---|---|---|---|---|---|
+| az_loop | phase_margin_deg | 63.5 | 107.0 | 60.9 | 104.7 |
+| noise | noise_mv | 0.252 | 0.323 | 0.264 | 0.295 |
+| noise | trial_gain | 56.9 | 37.2 | 50.8 | 60.4 |
+| restore | error_up_mv | 2.03 | 0.0005 | 0.066 | 0.528 |
+| restore | error_down_mv | 1.02 | 0.034 | 0.171 | 1.43 |
+| restore | top_level (V) | 0.816 | 0.811 | 0.813 | 0.915 |
+| offset | offset_mv, 3 samples | -0.47 to 0.02 | -0.66 to 0.17 | -0.61 to -0.02 | -0.22 to 0.22 |
+| subdac | step_error_lsb | 0.041 | 0.039 | 0.039 | 0.041 |
+| bias_startup | startup_us | 0.405 | 0.164 | 0.335 | 0.190 |
+| second_state | shift_mv | -0.001 | 0 | 0.001 | 0 |
+
+Every row of the specification holds at the crossings. The restore misses there as at the
+corners, and it is listed in signoff/pending. The trial-phase gain spread over the corners and
+the crossings is 1.53, also listed. The same run on the first release's preamplifier gave a
+trial-phase gain of 0.24, a restore residue of 198 mV and no unity crossing of the auto-zero
+loop with slow transistors and passives low, because the low resistors dropped the first-stage
+output level and starved the second stage. The diode-referred first-stage load mended that.
+
 ## Run times
+
+Every whole-converter run now takes four to five times the CPU of the first release, on the
+first release's own netlists too: `sim powerdown ff_hot` on a clone of commit 45eb79f took 565 s
+of user time, where the first release's CI took 109 s of wall time. An ngspice run of 1 us of
+that deck with `rusage all` gave 3,288 circuit equations, 14,389 iterations over 5,456 time
+points and 68 s of its 102 s in loading the matrix. The kit's combined models give every MOS
+device a body-resistance network and source and drain resistances (rbodymod = 1), which is where
+most of the equations come from. The limits of the long benches were raised to 60 and 90 minutes,
+and CI no longer fits in 30 minutes (listed in signoff/pending).
+
+Runs of commit b5b716c outside CI, with other simulations sharing the eight cores:
+
+| Run | Wall | User |
+|---|---|---|
+| sim levels, each corner | 2,259 s to 2,434 s | 2,119 s to 2,293 s |
+| sim active tt | 1,797 s | 1,679 s |
+| sim powerdown ff_hot | 656 s | 574 s |
+| sim subdac tt | 207 s | 207 s |
+| sim noise, one corner | about 10 s | |
+| sim offset, 6 samples on one core | 516 s | 515 s |
+| make crossings (three at a time) | 870 s | 2,220 s |
+| signoff run signoff/dac_array.toml | 25 s | 29 s |
+
+### First release
+
 
 The CI run of commit 345eca3 took 1500 s of wall time on 8 cores, of which the sign-off's spec
 check took 1444 s and its planted fault 50 s. ngspice prints no CPU time without rusage, so the

@@ -343,6 +343,12 @@ device a body-resistance network and source and drain resistances (rbodymod = 1)
 most of the equations come from. The limits of the long benches were raised to 60 and 90 minutes,
 and CI no longer fits in 30 minutes (listed in signoff/pending).
 
+The CI run of commit b5b716c (`CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone, nothing
+else running) took 5,515 s of wall time on 8 cores and ended in SIGNOFF PASS for the array and
+SIGNOFF OPEN for the converter. Its spec check took 5,242 s, with the three levels, the three
+wakeup and the four transfer decks side by side for the first 55 to 65 minutes, and the planted
+fault on subdac_step 240 s.
+
 Runs of commit b5b716c outside CI, with other simulations sharing the eight cores:
 
 | Run | Wall | User |

@@ -24,7 +24,8 @@ vinput input 0 pwl(0 0.9 145n 0.9 146n {0.9 + level})
 * COMPARATOR
 XPRE vdd vss vrefn top outp outn az rst ibias preamp
 XLAT vdd vss outp outn latch rst decision latch
-cdecision decision 0 10f
+cdecision_wire decision vss 10f
+XBDECISION decision vss vss vdd vdd decision_l sky130_fd_sc_hd__buf_2 $ the logic's input port
 
 * The operating point has a second solution with top and cref near 1.4 V and the input pair off.
 .nodeset v(top)=0.85 v(xpre.cref)=0.85

@@ -65,7 +65,8 @@ XSW vdd vss vrefp vrefn vin track rst trial trial trial trial trial trial trial 
 * COMPARATOR
 XPRE vdd vss vrefn top outp outn az rst ibias preamp
 XLAT vdd vss outp outn latch rst decision latch
-cdecision decision 0 10f
+cdecision_wire decision vss 10f
+XBDECISION decision vss vss vddl vddl decision_l sky130_fd_sc_hd__buf_2 $ the logic's input port
 
 * STARTING STATE
 * The second operating point: top and cref near 1.4 V, both outputs high and the input pair

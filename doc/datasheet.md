@@ -44,6 +44,12 @@ plate, top and cref are held on vrefn, the logic rail vddl is switched off by an
 code and done are pulled low. On release the bias starts, vddl charges, and the logic's reset is
 held until vddl is up. The first track phase then restores top from vrefn.
 
+pd must be held high while vdd ramps up. The macro has no reset on an absolute supply level.
+With pd high, vddl stays off and the logic's reset follows vdd to within 3 mV once vdd is above
+0.9 V. If pd is low during the ramp, the reset is released at 0.9 V to 1.44 V of supply,
+depending on the ramp rate, well below the 1.7 V minimum. With the supply settled, the reset is
+released 72 ns to 102 ns after pd falls, with vddl at the full supply.
+
 ## Performance
 
 The figures are in the results table of the README, each with the run that made it.

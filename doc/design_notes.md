@@ -239,6 +239,17 @@ the schematic generator, so LVS still matches and the converter's `subdac` row c
   against a 0.42/8 nfet) raised that to 1.21 V, 1.46 V at tt and 1.70 V at ff_hot. A higher trip
   at ss_cold would bring the ff_hot trip within 80 mV of vdd, inside the clock-edge droop. rst
   also waits for an RC delay, so vddl is at the full rail when rst falls.
+  That trip is a DC figure. After a power-down release vddl reaches 95% of vdd about 21 ns after
+  pd falls, the detector output falls 31 ns to 43 ns after pd, and the RC delay adds 44 ns to
+  52 ns. The `header` bench reads vddl at 1.000 of vdd when rst falls at tt, ss_cold, ff_hot and
+  the three crossings, with rst 72 ns to 102 ns after pd (`signoff sim` of the header bench at
+  each corner), so the detector was left as it is.
+- The first header bench counted the excursion of rst below vdd from 0 V of supply and read
+  0.38 V at tt. It now counts only above 0.9 V of supply, where the logic can act, and reads
+  under 3 mV at every corner for 1 us and 10 us ramps with pd high.
+- There is no reset on an absolute supply level. With pd low through a supply ramp, rst falls at
+  0.90 V to 1.12 V of supply for a 10 us ramp and 1.32 V to 1.44 V for a 1 us ramp (`header`, six
+  corners), so the datasheet requires pd high while the supply ramps.
 - The vrefn decoupling uses pfets in accumulation (gate on vrefn, well and source and drain on
   vss), because an nfet gate at 0.4 V gives only 3.8 to 5.1 fF/um2 against 6.9 to 7.3 fF/um2.
 

@@ -51,29 +51,47 @@ if (top0 lt 0.5) | (top0 gt 1.2)
 end
 
 * WINDOW
-* The decision is low above the trip and high below it. Both ends must agree with that, or the
-* trip is outside +-12.8 mV at the bottom plate and the run fails.
-alterparam level = 12.8m
-reset
-tran 1n 235n
-let decided = vecmax((v(decision) gt v(vdd)/2)*(time ge 220n))
-set above = "$&decided"
-alterparam level = -12.8m
-reset
-tran 1n 235n
-let decided = vecmax((v(decision) gt v(vdd)/2)*(time ge 220n))
-set below = "$&decided"
-if ($above ne 0) | ($below ne 1)
-  echo "error: no trip between -12.8 mV and +12.8 mV, decisions $above above and $below below"
-  quit 1
+* The decision is low above the trip and high below it. The first window is centred on the trip
+* that the preamplifier's output before the step predicts, which leaves out the latch's own
+* offset over the gain. Where that window holds no trip, the search falls back to +-12.8 mV at
+* the bottom plate, and fails if that holds none either.
+let predicted = out0/(trial_gain*coupling)
+let low = predicted - 0.8m
+let high = predicted + 0.8m
+set low = "$&low"
+set high = "$&high"
+set halvings = 5
+set wide = 0
+repeat 2
+  alterparam level = $high
+  reset
+  tran 1n 235n
+  let decided = vecmax((v(decision) gt v(vdd)/2)*(time ge 220n))
+  set above = "$&decided"
+  alterparam level = $low
+  reset
+  tran 1n 235n
+  let decided = vecmax((v(decision) gt v(vdd)/2)*(time ge 220n))
+  set below = "$&decided"
+  if ($above eq 0) & ($below eq 1)
+    break
+  end
+  if $wide eq 1
+    echo "error: no trip between -12.8 mV and +12.8 mV, decisions $above above and $below below"
+    quit 1
+  end
+  set wide = 1
+  set low = -12.8e-3
+  set high = 12.8e-3
+  set halvings = 9
 end
+echo "window from $low to $high, wide $wide"
 
 * BISECTION
-* Nine halvings leave an interval of 0.05 mV, and the trip is taken at its middle.
-set low = -12.8e-3
-set high = 12.8e-3
+* The narrow window takes five halvings and the wide one nine, which both leave an interval of
+* 0.05 mV, and the trip is taken at its middle.
 set path = ( )
-repeat 9
+repeat $halvings
   let middle = ($low + $high)/2
   set middle = "$&middle"
   alterparam level = $middle

@@ -19,7 +19,7 @@ RTL := rtl/sar_ctrl.sv
 COSIM_VVP := build/rtl/sar_ctrl_cosim.vvp
 NETLIST := build/logic/sar_ctrl.v
 
-.PHONY: all synth levels test test-logic test-gates test-cosim logic-power logic-leakage crossings clean
+.PHONY: all synth levels test test-logic test-gates test-cosim logic-power logic-leakage crossings transfer-full clean
 
 all: $(COSIM_VVP) $(NETLIST)
 
@@ -105,6 +105,11 @@ logic-leakage: $(NETLIST)
 # Figures go to build/crossings/figures.csv.
 crossings: $(SETUP_STAMP) all
 	python3 benches/crossings.py
+
+# FULL TRANSFER
+# 33 DC levels at typical, outside CI, on four cores.
+transfer-full: $(SETUP_STAMP) all
+	signoff sim benches/transfer_full.toml transfer_full --corner tt --out build/signoff/transfer-full
 
 clean:
 	rm -rf build/rtl build/logic build/cosim

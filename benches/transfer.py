@@ -8,14 +8,22 @@ from benches.converter import deck, run_all  # noqa: E402
 from measure.codes import read_codes  # noqa: E402
 from measure.linearity import endpoint_error_lsb, endpoint_gain_error_pct  # noqa: E402
 
-# 33 code centres across full scale, split over four runs of one thread each
-CODES = [6 + round(index * 1008 / 32) for index in range(33)]
+# Code centres evenly across full scale, split over four runs of one thread each. The sign-off run
+# takes 17 of them, and `make transfer-full` 33 (every other one of which is the sign-off's).
 PARTS = 4
 
 
+def code_centres(count):
+    return [6 + round(index * 1008 / (count - 1)) for index in range(count)]
+
+
 def main():
+    count = int(sys.argv[1]) if len(sys.argv) > 1 else 17
+    if count < 2:
+        sys.exit("error: transfer needs at least two levels for its end-point fit")
     folder = Path(os.environ["SIGNOFF_DIR"])
-    groups = [CODES[part::PARTS] for part in range(PARTS)]
+    codes = code_centres(count)
+    groups = [codes[part::PARTS] for part in range(PARTS)]
     jobs = [(folder / f"part{part}", deck(f"transfer part {part}", group)) for part, group in enumerate(groups)]
     run_all(jobs)
 

@@ -134,8 +134,9 @@ each corner. The table keeps each fault with its repair in the second release. A
        the ones before it.
      - serious
      - One decision a run, timed as the first trial of a conversion, from the auto-zero
-       operating point. Two runs at +-12.8 mV must decide opposite ways or the sample fails, then
-       nine halvings. ``offset_gain`` is printed beside each offset.
+       operating point. Two runs 0.8 mV either side of the trip that the preamplifier's output
+       predicts, or at +-12.8 mV where that window holds none, must decide opposite ways or the
+       sample fails, then halvings to 0.05 mV. ``offset_gain`` is printed beside each offset.
      - ``offset``, 30 samples a corner, every sample measured or failed.
    * - R4
      - Noise at ff_hot is 0.43 mV rms against 0.35 mV, from the gain collapse of R2.

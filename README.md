@@ -54,6 +54,7 @@ netlists of that commit.
 | vddl over vdd when rst falls after release (own row) | at least 0.95 | 1.000 at every corner and crossing | | sim header, each corner and crossing | schematic | met |
 | rst delay after pd falls (own row) | at most 300 ns | 73.6 ns at tt, 76.0 ns at ss_cold, 93.3 ns at ff_hot, 101.6 ns with ff and passives high | ff_passives_high | sim header, each corner and crossing | schematic | met |
 | rst below vdd through a supply ramp with pd high, above 0.9 V (own row) | at most 50 mV | 2.7 mV at ss_cold, under 1 mV elsewhere | ss_cold | sim header, each corner and crossing | schematic | met |
+| trial-phase recovery, 50 ns after a full-scale step (own row) | at most 0.1 LSB | 0.085 LSB at tt, 0.072 LSB at ss_cold, 1.09 LSB at ff_hot | ff_hot | sim trial_recovery, each corner, on an interim preamplifier | schematic, extracted array | missed at the fast corners |
 | top-plate restore 400 ns after a 0.98 V step (own target) | at most 0.098 mV | 0.51 mV at tt, 2.03 mV at ss_cold, under 0.01 mV at ff_hot | ss_cold | sim restore, each corner | schematic, extracted array | missed |
 | SNDR, DNL, missing codes, model agreement | see the specification | not built | | | model | open |
 | logic bench and flow | see the specification | not built | | | logic | open |

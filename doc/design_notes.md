@@ -27,6 +27,27 @@ Figures name the run that made them. A run written as `sim BENCH CORNER` is
   `method=gear` and `set xtrtol=7` (the usual trtol), and the benches use a 5 ns largest step,
   which brought 1 us of conversion to about 33 s of CPU. transfer runs its 33 levels as four
   decks of one thread each, side by side.
+- The second release's CI took 92 minutes. We cut the `levels` deck of `sim levels tt` to its
+  first 4.6 us and ran it with `rusage all`, one thread, each change as an experiment on a copy.
+  As it stands it took 210 s and 14,230 accepted time points, about 400 a clock cycle even in
+  track. vss rings by +-7 mV at about 3 GHz for 5 ns after every clock edge, and vrefp and vrefn
+  move with it to within 0.3 mV, so the whole chip bounces against the board. The tank is the
+  four pins' inductance in parallel against the pads' 1 pF each to the board, and the package's
+  1 ohm a pin hardly damps it. Replacing an inductance by 1 mOhm gave 4,781 points with the
+  references' (71 s), 5,933 with vss's (78 s) and 143 s with vdd's. A 6 ohm series resistor on
+  every reference decoupling device left 13,974 points, because the decoupling does not see a
+  common-mode bounce, and returning the pads' capacitance to vss gave 8,892 to 10,845 points.
+  No change to the circuit removes the mode, and the package stays as specified.
+- A full `sim levels tt` took 870 s of user time with four other simulations on the eight cores,
+  against 2,119 s to 2,293 s with the second release's netlists in the runs of the run-time table
+  below, which had more simulations side by side. The sign-off run therefore shortens its
+  sweeps: transfer converts 17 of the 33 levels (every other one, ends included) and
+  `make transfer-full` all 33, wakeup makes one awake conversion before the first power-down
+  instead of two (it reads only the conversions after each release), and offset searches a
+  narrow window around the trip that the preamplifier's output predicts before falling back
+  to the wide one, 8 transient runs a sample instead of 12. Run side by side on three tt samples,
+  the old and the new search gave the same offsets to within 0.023 mV, inside the 0.05 mV
+  interval of either. No row left CI.
 
 ## Comparator
 
@@ -170,8 +191,24 @@ at ss_cold stay in signoff/pending with these figures.
   corner (`second_state`). Whether the second solution still exists is not shown.
 - With mismatch, top starts at 0.799 V in one ss_cold sample of `offset`, at the edge of the
   0.8 V floor of the auto-zero level.
-- Trial-phase recovery within 50 ns was checked only as the sign of every trial in a sequence
-  of top steps, which came out right. Its 0.1 LSB measure was not conclusive.
+- Trial-phase recovery within 50 ns is measured by `trial_recovery` on the real DAC, switches
+  and latch. From the auto-zero state, code 1023 or code 0 is held for one trial and code 512
+  then returns top to 0.2 LSB beyond the trip. The preamplifier's output 50 ns after that edge
+  is compared with a run that holds code 512 throughout at the same input, and the difference is
+  divided by the settled output per LSB. The bench stops if the residue pair or the full-scale
+  steps do not show the array's attenuation, or if top returns more than 5 ns after the edge. On
+  copies of the deck, a doubled residue and a moved edge were both stopped this way.
+- On an interim preamplifier netlist of the common-mode loop work, `trial_recovery` gave
+  0.085 LSB at tt, 0.072 LSB at ss_cold and 0.047 LSB at ss with passives low, and missed at the
+  fast corners: 1.09 LSB at ff_hot, 1.04 LSB at ff, 1.7 V, 70 C and 0.94 LSB at ff with passives
+  high. At the fast corners about 1.2 LSB of it is charge on cref. During the up step outn sits
+  at 1.80 V with vdd at 1.9 V, so the cref-side auto-zero pfet (lvt 8/0.35, gate at vdd) is only
+  0.1 V off and leaks about 160 nA onto cref. The down step does the same on top through its own
+  pfet, less so. The rest, up to 0.26 LSB, is ibias and pbias recovering from the return edge
+  over about 27 ns through the gate-drain capacitance of the second-stage tail units, which the
+  one-sided shunt turns into a differential error. The fixes proposed are T-switches for the
+  auto-zero switches (a new switch, so reviewed before it is built) or an output clamp below
+  vdd - 0.35 V, and a filtered or decoupled bias line for the tails. None is built yet.
 
 ## Drawn DAC array
 

@@ -17,12 +17,15 @@ CORNERS = ["ss_cold", "ff_hot_low_supply", "ss_passives_low", "ff_passives_high"
 # shortest bench of each block, the figures shown in the table, and the mismatch samples
 BENCHES = [
     ("az_loop", ["phase_margin_deg"], 0),
+    ("cm_loop", ["cm_pm_az_deg", "cm_pm_trial_deg"], 0),
     ("noise", ["noise_mv", "noise_trial_mv", "noise_sampled_mv", "noise_latch_mv", "trial_gain"], 0),
     ("restore", ["error_up_mv", "error_down_mv", "error_small_mv", "top_level"], 0),
     ("offset", ["offset_mv", "offset_gain"], 3),
     ("subdac", ["step_error_lsb"], 0),
     ("bias_startup", ["startup_us"], 0),
     ("second_state", ["shift_mv", "awake_shift_mv", "top_v"], 0),
+    ("trial_recovery", ["recovery_error_lsb", "decisions_right"], 0),
+    ("header", ["vddl_at_rst_fall_fraction", "rst_delay_ns", "ramp_rst_low_v"], 0),
 ]
 
 FIGURE = re.compile(r"(?m)^(\w+)\s*=\s*([-+]?[0-9][0-9.]*(?:[eE][-+]?[0-9]+)?)\s*$")

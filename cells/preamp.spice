@@ -30,8 +30,8 @@ XM1T6 tail1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.5
 XM1T7 tail1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit of the 16 uA tail, w=4 keeps it saturated at ss_cold
 XM1A o1p top tail1 vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ lvt in weak inversion (gm/Id near 17), 0.65 V |Vgs| leaves the tail saturated at ss_cold
 XM1B o1n cref tail1 vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ lvt in weak inversion (gm/Id near 17), 0.65 V |Vgs| leaves the tail saturated at ss_cold
-XR1A o1n dioden vss sky130_fd_pr__res_high_po w=0.35 l=46 $ 46 kOhm on the diode, lower level gives the pair headroom at ff_hot and 1.7 V
-XR1B o1p diodep vss sky130_fd_pr__res_high_po w=0.35 l=46 $ 46 kOhm on the diode, lower level gives the pair headroom at ff_hot and 1.7 V
+XR1A o1n dioden vss sky130_fd_pr__res_high_po w=0.35 l=40 $ 40 kOhm on the diode, lower level keeps the pair out of triode at ff and 1.7 V
+XR1B o1p diodep vss sky130_fd_pr__res_high_po w=0.35 l=40 $ 40 kOhm on the diode, lower level keeps the pair out of triode at ff and 1.7 V
 XD1A0 dioden dioden vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit of the load diode, tracks the second-stage Vgs, so tail2 keeps 0.2 V or more
 XD1A1 dioden dioden vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit of the load diode, tracks the second-stage Vgs, so tail2 keeps 0.2 V or more
 XD1A2 dioden dioden vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit of the load diode, tracks the second-stage Vgs, so tail2 keeps 0.2 V or more
@@ -67,12 +67,14 @@ XM2C2 outn cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 
 XM2C3 outn cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load unit
 XM2C4 outn cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load unit
 XM2C5 outn cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load unit
+XM2C6 outn cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load unit
 XM2D0 outp cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load unit
 XM2D1 outp cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load unit
 XM2D2 outp cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load unit
 XM2D3 outp cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load unit
 XM2D4 outp cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load unit
 XM2D5 outp cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load unit
+XM2D6 outp cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load unit
 * Bleeders give the common-mode loop something to regulate against when the input pair is cut
 * off (top far above its auto-zero level), which otherwise left both outputs high and top held up.
 XM2BP outp ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, 2 uA
@@ -81,14 +83,40 @@ XR2A outp sense vss sky130_fd_pr__res_high_po w=0.35 l=150 $ 150 kOhm, output lo
 XR2B outn sense vss sky130_fd_pr__res_high_po w=0.35 l=150 $ 150 kOhm, output load and common-mode sense
 
 * COMMON-MODE FEEDBACK
-XMCD cmfb cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ CMFB diode, one load unit
-XMCA cmfb vcm tailc vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ CMFB pair
-XMCB vdd sense tailc vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ CMFB pair
-XMCT0 tailc ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the 4 uA CMFB tail
-XMCT1 tailc ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the 4 uA CMFB tail
+* Seven load units a side carry the 24 uA tail and the 4 uA of the bleeders at 2 uA each, as do
+* the three diode units on the 6 uA of one CMFB half, so the pair sits balanced and the output
+* common mode lands on vcm. Three diode units put the cmfb pole above the loop's crossing in
+* auto-zero.
+XMCD0 cmfb cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ CMFB diode, load unit
+XMCD1 cmfb cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ CMFB diode, load unit
+XMCD2 cmfb cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ CMFB diode, load unit
+XMCA cmfb vcm tailca vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ CMFB pair
+XMCB vdd sense tailcb vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ CMFB pair
+XMCTA0 tailca ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of a 6 uA CMFB half tail
+XMCTA1 tailca ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of a 6 uA CMFB half tail
+XMCTA2 tailca ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of a 6 uA CMFB half tail
+XMCTB0 tailcb ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of a 6 uA CMFB half tail
+XMCTB1 tailcb ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of a 6 uA CMFB half tail
+XMCTB2 tailcb ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of a 6 uA CMFB half tail
+XRCD tailca tailcb vss sky130_fd_pr__res_high_po w=0.35 l=15 $ 15 kOhm, halves the pair's gm for margin in auto-zero
 XMV0 vtopd rstp vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opens the divider in reset
 XMV1 vcm vcm vtopd vtopd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/1, about 60 nA, settles vcm within 0.5 us of reset release
 XMV2 vss vss vcm vcm sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/1, own well, matches XMV1
+
+* COMMON-MODE COMPENSATION
+* In the trial phase the outputs carry about 50 fF of common-mode load against 10 pF in auto-zero,
+* so the loop cannot rely on the output pole. The Miller capacitor closes a local loop around the
+* load pfets that sets the trial-phase crossing near 30 MHz. Both capacitors sit on nodes that
+* the differential signal leaves still.
+XCMC sense cmfb sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, bottom plate on cmfb
+XCMB vdd cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=9 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ about 0.7 pF on cmfb
+
+* OUTPUT CLAMP
+* In a full-scale trial one output would rise to within 0.1 V of vdd, where the off lvt pfet of
+* its auto-zero switch leaks onto top or cref. The pair holds the outputs' difference to about
+* one threshold and is off for signals the latch resolves.
+XKP outp outp outn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, off below one threshold
+XKN outn outn outp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XKP
 
 * AUTO-ZERO SWITCHES
 XSPN top azp outp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt, conducts at mid-rail at ss_cold, w=4 for the 400 ns restore

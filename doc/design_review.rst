@@ -123,9 +123,9 @@ each corner. The table keeps each fault with its repair in the second release. A
        follow the beta multiplier's current times the load resistors and put the lvt input pair
        in triode.
      - serious
-     - The first-stage load is 46 kOhm on an lvt nfet diode, which tracks the second stage's
-       Vgs, and the input pair is 48/0.5 in weak inversion. The gain is 56.4, 56.9 and 51.0 at
-       tt, ss_cold and ff_hot, and 37.2 at ff_hot with 1.7 V (a spread of 1.53).
+     - The first-stage load is 40 kOhm on an lvt nfet diode, which tracks the second stage's
+       Vgs, and the input pair is 48/0.5 in weak inversion. The trial-phase gain is 53.2, 52.7
+       and 50.9 at tt, ss_cold and ff_hot, and 44 to 59 at the crossings (a spread of 1.33).
      - ``noise`` (``trial_gain``) and ``offset`` (``offset_gain``) at every corner, and
        ``make crossings``.
    * - R3
@@ -203,8 +203,11 @@ circuit was simulated for the review.
      - moderate, present before the boost
      - Cut the loop's gm to about 10 uS or less in the trial phase, or use a scheme that does not
        load the outputs differentially. Add an .ac of the common-mode loop with az high and low
-       as a stability row.
-     - Not built. Listed in ``signoff/pending``.
+       as a stability row. Built without the boost: the trial phase turned out to carry about
+       50 fF of common-mode load, so gm alone could not serve both phases, and a 1 pF Miller
+       capacitor from sense to cmfb with 0.7 pF on cmfb sets a local loop near 30 MHz.
+     - ``cm_loop`` and its rows ``cm_phase_margin_az`` and ``cm_phase_margin_trial`` at every
+       corner, and ``make crossings``.
    * - B5
      - The az falling edge is not a common-mode kick, because the dummies on outn match only
        drain capacitance. About 0.23 fC differs, at most 0.044 mV on top by hand.

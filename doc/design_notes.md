@@ -181,16 +181,39 @@ the up and down steps at tt, 2.03 mV and 1.02 mV at ss_cold, and under 0.01 mV a
 level 505 is read as 517 after level 690 (16.5 LSB in the first release). The restore and levels
 at ss_cold stay in signoff/pending with these figures.
 
-### Open
+### Common-mode loop, output clamp and gain spread
 
-- Once az opens, the second stage's common-mode loop oscillates by about +-80 mV at 9 MHz,
-  because it was compensated by the 10 pF of top and cref and in the trial phase the outputs
-  carry about 0.2 pF. The first release's preamplifier does the same (an offset sample at tt).
-- From top and cref at 1.4 V, the preamplifier leaves its second operating point in 0.2 us to
-  1 us (up to over 3 us at ss_cold before), and the converter's sequence leaves it at every
-  corner (`second_state`). Whether the second solution still exists is not shown.
-- With mismatch, top starts at 0.799 V in one ss_cold sample of `offset`, at the edge of the
-  0.8 V floor of the auto-zero level.
+- Once az opened, the second stage's output common-mode loop oscillated, because it was
+  compensated by the 10 pF of top and cref. `cm_loop` injects a common-mode current into both
+  outputs and then a current into cmfb, and solves the return ratio of the load pfets from the
+  2 x 2 admittance matrix. On the earlier sizing it gave 81, 91 and 78 degrees in auto-zero but
+  -14, -9 and -18 degrees in the trial phase at tt, ss_cold and ff_hot. In the trial phase the
+  outputs carry about 50 fF of common-mode load, and the load pfets' overlap and
+  transcapacitance to cmfb (about 90 fF) closed a local loop near unity with the CMFB pair.
+- Cutting the loop's gm alone cannot serve both phases, because the trial phase would need about
+  2 uS on 50 fF, which leaves the auto-zero common mode a time constant near 5 us on 10 pF. A
+  1 pF MIM from sense to cmfb (Miller around the load pfets) and about 0.7 pF of MOS capacitance
+  on cmfb set a local loop that crosses near 30 MHz. Both nodes are still for the differential
+  signal. With one diode unit the extra capacitance put the cmfb pole next to the auto-zero
+  crossing and `restore` at tt gave 0.68 mV after the up step, and 2 pF or 3 pF of Miller
+  capacitance left top 10 mV to 230 mV short 1.8 us after reset. The CMFB branch now has three
+  diode units on a 6 uA half tail, with the pair's tail split by 15 kOhm to halve its gm, and
+  seven load units a side, so that the pair sits balanced and the output common mode lands on
+  vcm. This costs 8 uA (`sim active tt` 126.0 uW against 112.6 uW).
+- At ff, 1.7 V, 70 C the input pair had 0.23 V across it, and its output conductance of
+  12.8 uS against about 11 uS of load cut the gain to 37. With 40 kOhm first-stage loads the
+  trial-phase gain in `noise` is 44 to 59 over the corners and crossings, a spread of 1.33, and
+  noise stays at 0.31 mV or below.
+- With the common mode stable, `trial_recovery` showed that the outputs now reach the rails in
+  a full-scale trial: 1.16 LSB at ff_hot, where one output sits at 1.80 V with vdd at 1.9 V and
+  the off lvt pfet of its auto-zero switch (gate at vdd) leaks about 160 nA onto cref, about
+  3 mV in 110 ns. Two regular nfets in anti-parallel between outp and outn (1/0.15) now hold the
+  outputs' difference to about one threshold. Below it they are off, hundreds of MOhm against
+  the 150 kOhm loads. On copies of `trial_recovery` and `restore` with and without the clamp,
+  run side by side on one netlist, the clamp took ff_hot from 1.16 LSB to 0.022 LSB and tt from
+  0.074 LSB to 0.031 LSB, and moved restore by under 0.02 mV.
+- The auto-zero level of top is now 0.836 V at ss_cold in `restore` (0.816 V before), and the
+  lowest of the ss_cold offset samples is above 0.828 V.
 - Trial-phase recovery within 50 ns is measured by `trial_recovery` on the real DAC, switches
   and latch. From the auto-zero state, code 1023 or code 0 is held for one trial and code 512
   then returns top to 0.2 LSB beyond the trip. The preamplifier's output 50 ns after that edge
@@ -198,17 +221,22 @@ at ss_cold stay in signoff/pending with these figures.
   divided by the settled output per LSB. The bench stops if the residue pair or the full-scale
   steps do not show the array's attenuation, or if top returns more than 5 ns after the edge. On
   copies of the deck, a doubled residue and a moved edge were both stopped this way.
-- On an interim preamplifier netlist of the common-mode loop work, `trial_recovery` gave
-  0.085 LSB at tt, 0.072 LSB at ss_cold and 0.047 LSB at ss with passives low, and missed at the
-  fast corners: 1.09 LSB at ff_hot, 1.04 LSB at ff, 1.7 V, 70 C and 0.94 LSB at ff with passives
-  high. At the fast corners about 1.2 LSB of it is charge on cref. During the up step outn sits
-  at 1.80 V with vdd at 1.9 V, so the cref-side auto-zero pfet (lvt 8/0.35, gate at vdd) is only
-  0.1 V off and leaks about 160 nA onto cref. The down step does the same on top through its own
-  pfet, less so. The rest, up to 0.26 LSB, is ibias and pbias recovering from the return edge
-  over about 27 ns through the gate-drain capacitance of the second-stage tail units, which the
-  one-sided shunt turns into a differential error. The fixes proposed are T-switches for the
-  auto-zero switches (a new switch, so reviewed before it is built) or an output clamp below
-  vdd - 0.35 V, and a filtered or decoupled bias line for the tails. None is built yet.
+- On an interim netlist of the common-mode loop work, before the clamp, part of the recovery
+  error (up to 0.26 LSB with ff at 1.7 V and 70 C) was ibias and pbias recovering from the
+  return edge over about 27 ns through the gate-drain capacitance of the second-stage tail
+  units, which the one-sided auto-zero shunt turns into a differential error.
+
+### Open
+
+- From top and cref at 1.4 V, the preamplifier leaves its second operating point in 0.2 us to
+  1 us (up to over 3 us at ss_cold before), and the converter's sequence leaves it at every
+  corner (`second_state`). Whether the second solution still exists is not shown.
+- `levels` at ss_cold went from 12.0 LSB to 17.0 LSB with the new common-mode loop (before the
+  output clamp), with the high levels read 4 LSB low and level 505 read as 520. A run with only
+  the 46 kOhm first-stage loads restored gave the same 16.98 LSB, so the common-mode change is
+  the cause. The auto-zero common-mode loop now crosses at 1.15 MHz at ss_cold, against
+  2.38 MHz before, and the restore residue follows the common-mode tail at about 3%. The
+  mechanism is not found yet.
 
 ## Drawn DAC array
 
@@ -356,29 +384,36 @@ ranges allow, outside CI. Slow and cold is the sign-off run's ss_cold (ss, 1.7 V
 high). benches/crossings.toml adds the other three: ff, 1.7 V, 70 C with passives low, ss, 1.7 V,
 -20 C with passives low, and ff, 1.9 V, 70 C with passives high. Each figure below comes from
 `signoff sim benches/crossings.toml BENCH --corner CORNER --out build/signoff/crossings/BENCH-CORNER`
-(offset with `--samples 3 -j 1`), run by `python3 benches/crossings.py --jobs 3` on commit b5b716c
-with the extracted DAC array. The whole converter's levels, transfer, wakeup and active benches
-take 30 to 50 minutes a corner and are not in it.
+(offset with `--samples 3 -j 1`), run by `python3 benches/crossings.py --jobs 6` on the netlists
+of commit 962aa0b with the extracted DAC array, in 182 s of wall time and 1,025 s of user time.
+The whole converter's levels, transfer, wakeup and active benches take 15 to 30 minutes a corner
+and are not in it.
 
 | Bench | Figure | ss_cold | ff, 1.7 V, 70 C | ss, passives low | ff, passives high |
 |---|---|---|---|---|---|
-| az_loop | phase_margin_deg | 63.5 | 107.0 | 60.9 | 104.7 |
-| noise | noise_mv | 0.252 | 0.323 | 0.264 | 0.295 |
-| noise | trial_gain | 56.9 | 37.2 | 50.8 | 60.4 |
-| restore | error_up_mv | 2.03 | 0.0005 | 0.066 | 0.528 |
-| restore | error_down_mv | 1.02 | 0.034 | 0.171 | 1.43 |
-| restore | top_level (V) | 0.816 | 0.811 | 0.813 | 0.915 |
-| offset | offset_mv, 3 samples | -0.47 to 0.02 | -0.66 to 0.17 | -0.61 to -0.02 | -0.22 to 0.22 |
+| az_loop | phase_margin_deg | 67.0 | 109.3 | 63.8 | 105.1 |
+| cm_loop | cm_pm_az_deg | 85.1 | 71.6 | 85.7 | 75.6 |
+| cm_loop | cm_pm_trial_deg | 67.4 | 67.7 | 69.0 | 62.9 |
+| noise | noise_mv | 0.248 | 0.306 | 0.259 | 0.289 |
+| noise | trial_gain | 52.7 | 44.3 | 47.1 | 59.0 |
+| restore | error_up_mv | 1.27 | 0.052 | 0.249 | 0.799 |
+| restore | error_down_mv | 0.876 | 0.052 | 0.196 | 0.902 |
+| restore | top_level (V) | 0.836 | 0.838 | 0.836 | 0.940 |
+| offset | offset_mv, 3 samples | -0.46 to -0.06 | -0.31 to 0.04 | -0.25 to -0.11 | -0.29 to 0.28 |
 | subdac | step_error_lsb | 0.041 | 0.039 | 0.039 | 0.041 |
 | bias_startup | startup_us | 0.405 | 0.164 | 0.335 | 0.190 |
-| second_state | shift_mv | -0.001 | 0 | 0.001 | 0 |
+| second_state | shift_mv | -1.03 | 0 | -0.26 | 0.001 |
+| trial_recovery | recovery_error_lsb | 0.055 | 0.009 | 0.030 | 0.021 |
+| header | vddl_at_rst_fall_fraction | 1.000 | 1.001 | 1.000 | 1.001 |
+| header | rst_delay_ns | 76.0 | 96.0 | 72.2 | 101.6 |
 
-Every row of the specification holds at the crossings. The restore misses there as at the
-corners, and it is listed in signoff/pending. The trial-phase gain spread over the corners and
-the crossings is 1.53, also listed. The same run on the first release's preamplifier gave a
-trial-phase gain of 0.24, a restore residue of 198 mV and no unity crossing of the auto-zero
-loop with slow transistors and passives low, because the low resistors dropped the first-stage
-output level and starved the second stage. The diode-referred first-stage load mended that.
+Every row of the specification and every own row holds at the crossings. The restore misses
+there as at the corners, and it is listed in signoff/pending. The trial-phase gain spreads by
+1.33 over the corners and crossings (44.3 to 59.0). The same run on the first release's
+preamplifier gave a trial-phase gain of 0.24, a restore residue of 198 mV and no unity crossing
+of the auto-zero loop with slow transistors and passives low, because the low resistors dropped
+the first-stage output level and starved the second stage. The diode-referred first-stage load
+mended that.
 
 ## Run times
 

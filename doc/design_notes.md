@@ -47,7 +47,8 @@ Figures name the run that made them. A run written as `sim BENCH CORNER` is
   narrow window around the trip that the preamplifier's output predicts before falling back
   to the wide one, 8 transient runs a sample instead of 12. Run side by side on three tt samples,
   the old and the new search gave the same offsets to within 0.023 mV, inside the 0.05 mV
-  interval of either. No row left CI.
+  interval of either. No row left CI, and the CI run of commit af68352 took 980 s of wall time
+  on 8 cores (see Run times).
 
 ## Comparator
 
@@ -417,6 +418,36 @@ mended that.
 
 ## Run times
 
+The CI run of commit af68352 (`CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone, nothing
+else running) took 980 s of wall time on 8 cores and ended in SIGNOFF PASS for the array and
+SIGNOFF OPEN for the converter. Its spec check took 903 s and its planted fault 50 s. signoff
+prints no time a run, so the table gives each run's wall time in that CI run, from the first to
+the last file written in its folder. Up to eleven simulations ran side by side on the eight
+cores, so each wall time bounds the run's CPU time from above.
+
+| Bench | Runs | Wall time a run | Started |
+|---|---|---|---|
+| wakeup | 3 corners | 620 s to 668 s | at once |
+| levels | 3 corners | 534 s to 556 s | at once |
+| transfer | 1 at tt, four decks side by side | 411 s | at once |
+| active | 1 at tt | 311 s | after 602 s |
+| subdac | 3 corners | 72 s to 92 s | at once |
+| powerdown | 1 at ff_hot | 96 s | after 602 s |
+| offset | 90 (30 a corner) | 7 s to 13 s, 709 s in all | after 243 s |
+| trial_recovery | 3 corners | 34 s to 36 s | after 617 s |
+| header | 3 corners | 16 s | after 620 s |
+| second_state | 3 corners | 11 s to 12 s | after 603 s |
+| cm_loop, az_loop, noise, bias_startup | 3 corners each | 1 s to 3 s | after 597 s |
+
+The levels deck is unchanged since the CI run of commit b5b716c, where its three runs were side
+by side with the wakeup and transfer decks for 55 to 65 minutes, and it now takes about 9
+minutes. The shorter sweeps of transfer, wakeup and offset do not explain that. The likely
+cause, not separated by a run of its own, is the preamplifier's output common mode, which swung
+from 0.52 V to 1.14 V at about 47 MHz in every trial phase before the common-mode loop was made
+stable (a transient at tt), and which the solver had to follow in every conversion.
+
+### Second release, first netlists
+
 Every whole-converter run now takes four to five times the CPU of the first release, on the
 first release's own netlists too: `sim powerdown ff_hot` on a clone of commit 45eb79f took 565 s
 of user time, where the first release's CI took 109 s of wall time. An ngspice run of 1 us of
@@ -424,7 +455,7 @@ that deck with `rusage all` gave 3,288 circuit equations, 14,389 iterations over
 points and 68 s of its 102 s in loading the matrix. The kit's combined models give every MOS
 device a body-resistance network and source and drain resistances (rbodymod = 1), which is where
 most of the equations come from. The limits of the long benches were raised to 60 and 90 minutes,
-and CI no longer fits in 30 minutes (listed in signoff/pending).
+and CI no longer fitted in 30 minutes.
 
 The CI run of commit b5b716c (`CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone, nothing
 else running) took 5,515 s of wall time on 8 cores and ended in SIGNOFF PASS for the array and

@@ -41,7 +41,7 @@ ff_hot unless a row says otherwise.
 | Row | Limit | Result | Worst corner | Run | Source | Status |
 |---|---|---|---|---|---|---|
 | transfer, 17 DC levels, end-point fit | at most 2 LSB | 0.0061 LSB | tt | CI af68352 | schematic, extracted array | met |
-| transfer, 33 DC levels (`make transfer-full`) | at most 2 LSB | 0.0075 LSB | tt | CI b5b716c (not run on this release) | schematic, extracted array | met on the second release's first netlists |
+| transfer, 33 DC levels (`make transfer-full`) | at most 2 LSB | 0.0075 LSB | tt | make transfer-full on commit 180db81, 662 s of wall time and 2,503 s of user time | schematic, extracted array | met, outside CI |
 | converter gain error from the end-point fit | none | 0.000% | tt | CI af68352 | schematic, extracted array | printed |
 | levels, back to back, low and high alternating | at most 2 LSB | 0.003 LSB at tt and ff_hot, 17.0 LSB at ss_cold | ss_cold | CI af68352 | schematic, extracted array | missed at ss_cold |
 | wakeup, conversion 2 us after release | at most 2 LSB | 0 LSB at every corner | all | CI af68352 | schematic, extracted array | met |

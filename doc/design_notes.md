@@ -439,6 +439,9 @@ cores, so each wall time bounds the run's CPU time from above.
 | second_state | 3 corners | 11 s to 12 s | after 603 s |
 | cm_loop, az_loop, noise, bias_startup | 3 corners each | 1 s to 3 s | after 597 s |
 
+Outside CI, `make transfer-full` (33 levels on four decks side by side, nothing else running)
+took 662 s of wall time and 2,503 s of user time on commit 180db81, and gave 0.0075 LSB.
+
 The levels deck is unchanged since the CI run of commit b5b716c, where its three runs were side
 by side with the wakeup and transfer decks for 55 to 65 minutes, and it now takes about 9
 minutes. The shorter sweeps of transfer, wakeup and offset do not explain that. The likely

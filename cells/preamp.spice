@@ -90,8 +90,8 @@ XR2B outn sense vss sky130_fd_pr__res_high_po w=0.35 l=150 $ 150 kOhm, output lo
 XMCD0 cmfb cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ CMFB diode, load unit
 XMCD1 cmfb cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ CMFB diode, load unit
 XMCD2 cmfb cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ CMFB diode, load unit
-XMCA cmfb vcm tailca vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ CMFB pair
-XMCB vdd sense tailcb vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ CMFB pair
+XMCA cmfb vcm tailca vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ CMFB pair, w=6 keeps Vgs near Vth so the half tails keep 0.23 V at ss_cold
+XMCB vdd sense tailcb vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as XMCA
 XMCTA0 tailca ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of a 6 uA CMFB half tail
 XMCTA1 tailca ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of a 6 uA CMFB half tail
 XMCTA2 tailca ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of a 6 uA CMFB half tail

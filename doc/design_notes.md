@@ -38,9 +38,10 @@ Figures name the run that made them. A run written as `sim BENCH CORNER` is
   every reference decoupling device left 13,974 points, because the decoupling does not see a
   common-mode bounce, and returning the pads' capacitance to vss gave 8,892 to 10,845 points.
   No change to the circuit removes the mode, and the package stays as specified.
-- A full `sim levels tt` took 870 s of user time with four other simulations on the eight cores,
-  against 2,119 s to 2,293 s with the second release's netlists in the runs of the run-time table
-  below, which had more simulations side by side. The sign-off run therefore shortens its
+- A full `sim levels tt` on an interim netlist of the common-mode loop work took 870 s of user
+  time with four other simulations on the eight cores, against 2,119 s to 2,293 s with the
+  second release's netlists in the runs of the run-time table below, which had more simulations
+  side by side. The sign-off run therefore shortens its
   sweeps: transfer converts 17 of the 33 levels (every other one, ends included) and
   `make transfer-full` all 33, wakeup makes one awake conversion before the first power-down
   instead of two (it reads only the conversions after each release), and offset searches a
@@ -200,7 +201,10 @@ at ss_cold stay in signoff/pending with these figures.
   capacitance left top 10 mV to 230 mV short 1.8 us after reset. The CMFB branch now has three
   diode units on a 6 uA half tail, with the pair's tail split by 15 kOhm to halve its gm, and
   seven load units a side, so that the pair sits balanced and the output common mode lands on
-  vcm. This costs 8 uA (`sim active tt` 126.0 uW against 112.6 uW).
+  vcm. This costs 8 uA (active power 127.5 uW in CI af68352 against 112.6 uW).
+  An .op of the noise decks of CI af68352 at tt, ss_cold and ff_hot puts the w=6 CMFB pair
+  0.03 V to 0.08 V above threshold, so its half-tail units keep 0.23 V to 0.37 V against a Vdsat
+  of 0.10 V to 0.15 V.
 - At ff, 1.7 V, 70 C the input pair had 0.23 V across it, and its output conductance of
   12.8 uS against about 11 uS of load cut the gain to 37. With 40 kOhm first-stage loads the
   trial-phase gain in `noise` is 44 to 59 over the corners and crossings, a spread of 1.33, and
@@ -214,7 +218,7 @@ at ss_cold stay in signoff/pending with these figures.
   run side by side on one netlist, the clamp took ff_hot from 1.16 LSB to 0.022 LSB and tt from
   0.074 LSB to 0.031 LSB, and moved restore by under 0.02 mV.
 - The auto-zero level of top is now 0.836 V at ss_cold in `restore` (0.816 V before), and the
-  lowest of the ss_cold offset samples is above 0.828 V.
+  lowest of the 30 ss_cold offset samples in CI af68352 starts at 0.821 V (0.799 V before).
 - Trial-phase recovery within 50 ns is measured by `trial_recovery` on the real DAC, switches
   and latch. From the auto-zero state, code 1023 or code 0 is held for one trial and code 512
   then returns top to 0.2 LSB beyond the trip. The preamplifier's output 50 ns after that edge
@@ -232,8 +236,9 @@ at ss_cold stay in signoff/pending with these figures.
 - From top and cref at 1.4 V, the preamplifier leaves its second operating point in 0.2 us to
   1 us (up to over 3 us at ss_cold before), and the converter's sequence leaves it at every
   corner (`second_state`). Whether the second solution still exists is not shown.
-- `levels` at ss_cold went from 12.0 LSB to 17.0 LSB with the new common-mode loop (before the
-  output clamp), with the high levels read 4 LSB low and level 505 read as 520. A run with only
+- `levels` at ss_cold went from 12.0 LSB to 17.0 LSB with the new common-mode loop, before the
+  output clamp and with it (16.98 LSB in CI af68352), with the high levels read 4 LSB low and
+  level 505 read as 520. A run with only
   the 46 kOhm first-stage loads restored gave the same 16.98 LSB, so the common-mode change is
   the cause. The auto-zero common-mode loop now crosses at 1.15 MHz at ss_cold, against
   2.38 MHz before, and the restore residue follows the common-mode tail at about 3%. The

@@ -444,6 +444,9 @@ cores, so each wall time bounds the run's CPU time from above.
 | second_state | 3 corners | 11 s to 12 s | after 603 s |
 | cm_loop, az_loop, noise, bias_startup | 3 corners each | 1 s to 3 s | after 597 s |
 
+The CI run of commit 6598d07, whose netlists differ from af68352 only in a comment, gave the same
+figures in 1,139 s of wall time (spec check 1,071 s).
+
 Outside CI, `make transfer-full` (33 levels on four decks side by side, nothing else running)
 took 662 s of wall time and 2,503 s of user time on commit 180db81, and gave 0.0075 LSB.
 

@@ -19,7 +19,7 @@ RTL := rtl/sar_ctrl.sv
 COSIM_VVP := build/rtl/sar_ctrl_cosim.vvp
 NETLIST := build/logic/sar_ctrl.v
 
-.PHONY: all synth levels test test-logic test-gates test-cosim logic-power logic-leakage crossings transfer-full clean
+.PHONY: all synth levels test test-logic test-gates test-cosim logic-flow logic-power logic-leakage crossings transfer-full plots clean
 
 all: $(COSIM_VVP) $(NETLIST)
 
@@ -67,16 +67,36 @@ test-logic: build/rtl/tb_sar_ctrl.vvp
 	grep -q '^failures = 0$$' build/rtl/tb_sar_ctrl.log
 	grep -q '^unknown_outputs = 0$$' build/rtl/tb_sar_ctrl.log
 
+# ROUTED LOGIC
+# The stock OpenROAD flow at its slow and fast corners, into build/flow.
+LOGIC_FLOW := bash flow/logic_flow.sh build/flow
+ROUTED_NETLIST := build/flow/results/sky130hd/sar_ctrl/base/6_final.v
+
+logic-flow:
+	$(LOGIC_FLOW)
+
+$(ROUTED_NETLIST): $(RTL) flow/logic_flow.sh flow/config.mk flow/sar_ctrl.sdc flow/logic_post_cts.tcl \
+		flow/logic_padding.tcl flow/logic_slack.tcl
+	$(LOGIC_FLOW)
+
 # GATE-LEVEL TESTBENCH
-# The same testbench on the synthesised netlist, with unit delays in the cell models.
+# The same testbench on the synthesised and on the routed netlist, with unit delays in the cell
+# models. The flow writes the routed one without its fill, tap and decap cells.
 build/logic/tb_sar_ctrl_gates.vvp: rtl/tb_sar_ctrl.sv $(NETLIST)
 	$(IVERILOG) -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s tb_sar_ctrl -o $@ $^ \
 		$(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v 2> build/logic/tb_sar_ctrl_gates.iverilog.log
 
-test-gates: build/logic/tb_sar_ctrl_gates.vvp
-	$(VVP) -n $< | tee build/logic/tb_sar_ctrl_gates.log
+build/flow/tb_sar_ctrl_routed.vvp: rtl/tb_sar_ctrl.sv $(ROUTED_NETLIST)
+	$(IVERILOG) -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s tb_sar_ctrl -o $@ $^ \
+		$(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v 2> build/flow/tb_sar_ctrl_routed.iverilog.log
+
+test-gates: build/logic/tb_sar_ctrl_gates.vvp build/flow/tb_sar_ctrl_routed.vvp
+	$(VVP) -n build/logic/tb_sar_ctrl_gates.vvp | tee build/logic/tb_sar_ctrl_gates.log
 	grep -q '^failures = 0$$' build/logic/tb_sar_ctrl_gates.log
 	grep -q '^unknown_outputs = 0$$' build/logic/tb_sar_ctrl_gates.log
+	$(VVP) -n build/flow/tb_sar_ctrl_routed.vvp | tee build/flow/tb_sar_ctrl_routed.log
+	grep -q '^failures = 0$$' build/flow/tb_sar_ctrl_routed.log
+	grep -q '^unknown_outputs = 0$$' build/flow/tb_sar_ctrl_routed.log
 
 # NGSPICE PORT ORDER
 # The deck names the image as $ROOT/..., which is filled in here with a path relative to the
@@ -111,5 +131,11 @@ crossings: $(SETUP_STAMP) all
 transfer-full: $(SETUP_STAMP) all
 	signoff sim benches/transfer_full.toml transfer_full --corner tt --out build/signoff/transfer-full
 
+# DATASHEET PLOTS
+# From the run folders of a whole sign-off run, whose name RUN goes into the captions.
+plots: $(SETUP_STAMP)
+	@test -n "$(RUN)" || { echo "usage: make plots RUN='CI <commit>'"; exit 1; }
+	python3 doc/make_plots.py build/signoff/luzdriftsar --run "$(RUN)"
+
 clean:
-	rm -rf build/rtl build/logic build/cosim
+	rm -rf build/rtl build/logic build/cosim build/flow

@@ -18,9 +18,13 @@ vstart start_in 0 pwl(0 0 3u 0 3.0001u {vdd} 4.5u {vdd} 4.5001u 0 10u 0 10.0001u
 
 .tran 5n 23.1u 0 5n
 .save v(vin_ext) v(vdd) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(done)
+.save i(vvdd) v(pd_in)
 
 .control
 run
+* supply current and pd for the datasheet's plot
+let supply_current = -i(vvdd)
+wrdata supply.txt supply_current v(pd_in)
 compose edges values 3.0625u 10.0625u 12.0625u 19.0625u 21.0625u
 .endc
 .include read_codes.inc

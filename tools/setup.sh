@@ -24,13 +24,18 @@ if ! python3 -c "import klayout.db" 2> /dev/null; then
     python3 -m pip install -q --disable-pip-version-check --root-user-action=ignore --break-system-packages klayout
 fi
 
+# matplotlib draws the datasheet's plots (doc/make_plots.py).
+if ! python3 -c "import matplotlib" 2> /dev/null; then
+    python3 -m pip install -q --disable-pip-version-check --root-user-action=ignore --break-system-packages matplotlib
+fi
+
 # CHECKS
 missing=0
 for tool in ngspice iverilog vvp yosys sta magic netgen klayout signoff; do
     command -v "$tool" > /dev/null || { echo "missing tool: $tool"; missing=1; }
 done
 [ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/sky130A" ] || { echo "missing PDK: \$PDK_ROOT/sky130A"; missing=1; }
-python3 -c "import numpy, pytest, klayout.db" 2> /dev/null || { echo "missing Python packages: numpy, pytest, klayout"; missing=1; }
+python3 -c "import numpy, pytest, klayout.db, matplotlib" 2> /dev/null || { echo "missing Python packages: numpy, pytest, klayout, matplotlib"; missing=1; }
 
 # The stamp lets make run this script once on a fresh clone.
 if [ "$missing" = 0 ]; then

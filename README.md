@@ -92,8 +92,9 @@ make levels
 ```
 
 The other installs and builds the same way and runs the tests (the measurement package, the
-logic's testbench in Icarus on the RTL and on the synthesised netlist, and the co-simulation port
-order in ngspice):
+model's known answers and its parameter files, the logic's testbench in Icarus on the RTL, on the
+synthesised netlist and on the netlist routed by the stock OpenROAD flow, and the co-simulation
+port order in ngspice):
 
 ```
 make test
@@ -117,9 +118,10 @@ reason.
 | cells | one subcircuit a file, the top level luzdriftsar.spice, and the generator of the array's schematic |
 | layout | dac_array.py, the klayout.db script that draws the DAC array |
 | rtl | sar_ctrl and its co-simulation wrapper, with the logic's testbench |
-| benches | ngspice decks and command benches |
+| model | real-number model of the converter around sar_ctrl, its driver and the logic's testbench around it |
+| benches | ngspice decks and command benches, with the model's block runs |
 | measure | Python measurement package (end-point fit, DNL and missing codes, SNDR, code files) |
 | tests | pytest tests, test cases and planted faults |
-| flow | synthesis and OpenSTA scripts for sar_ctrl |
+| flow | synthesis, OpenSTA and stock OpenROAD flow scripts for sar_ctrl |
 | signoff | configurations, the copied limits and the pending list |
-| doc | datasheet, design notes, design review and the layout plot |
+| doc | datasheet, design notes, design review, plots and the scripts that draw them |

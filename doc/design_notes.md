@@ -383,6 +383,57 @@ the schematic generator, so LVS still matches and the converter's `subdac` row c
 - The gate-level reset check 1 ns after an asynchronous reset came too early for unit-delay
   cells. It waits 5 ns.
 
+## Model
+
+The real-number model (model/luzdriftsar_model.sv) runs rtl/sar_ctrl.sv in Icarus and keeps the
+charges of top and sub while they float. Its parameters come from block runs at the bench's own
+corner and sample (benches/model_params.py): each unit of the extracted array as ngspice
+evaluates the kit's cap_mim_m3_1 with the run's seed, every wiring capacitor of the extraction,
+and the comparator's offset and noise from the offset and noise decks run as they stand, with
+their own mismatch switch dropped so that the header decides.
+
+- The extraction leaves a node untied_substrate under the array, on which 303 fF of wiring
+  capacitance ends (75 fF to b7, 44 fF to vss, 27 fF to top). Magic marks it floating, but
+  signoff's netlister ties it to ground through 1 mOhm, so every transistor run grounds it. The
+  model ties it to vss as well. Left floating, it couples each bit line into top by about 1.6 fF,
+  which would be 8% of b0.
+- The first model read its switches at the step that changed them, so when az fell the charge on
+  top was taken with the plates where the previous update had left them, before vin had moved.
+  Every code came one conversion late. Each step now first settles the old switch state up to the
+  present, and only then applies the new one.
+- The first model took 4.5 ms of CPU a conversion, mostly in a general elimination over three
+  floating nodes with automatic arrays. With the substrate driven, top and sub are solved in closed
+  form, and a conversion takes about 0.7 ms, 12 s for the 16,300 conversions of a DNL ramp.
+- rst first followed pd through an inertial delay, so a pd pulse shorter than 100 ns never held
+  rst for the header's delay, and rst rose at time zero before the logic waited on it. rst now
+  falls 100 ns after the last fall of pd, and power-on gives the logic its reset edge.
+- A sine record of 4,096 conversions (251 cycles) left four mid-scale codes empty at tt, because
+  the comparator noise of 0.28 mV moved the samples that fall 0.78 LSB apart. The record is now
+  16,384 conversions and 983 cycles, 0.2 LSB apart, and hits every code.
+- The model forces top to its auto-zero level the moment az rises, so it cannot show the top-plate
+  restore that the levels row misses at ss_cold. Its codes agree with the transistors' where the
+  restore settles.
+
+### Planted fault of the model
+
+The fault must move a figure of the model. Candidates were tried on the sine bench at tt (SNDR
+59.17 dB without a fault): first-stage loads of 4 kOhm instead of 40 kOhm raised the noise to
+0.36 mV and gave 57.75 dB, and the sub-DAC's weights swapped gave 55.72 dB with 256 codes missing.
+Both pass the SNDR row. The main array's two smallest bits swapped, in the schematic's generator
+and the layout's net map alike so that LVS passes, gave 46.23 dB, and stands as the fault on the
+SNDR row, whose three runs are far shorter than the 150 of the DNL rows.
+
+## Logic flow
+
+- OpenSTA's parasitic annotation report counts the drivers of dangling nets (unused half-adder
+  sums, the clock tree's dummy loads) as unannotated after a complete extraction. The slack script
+  counts only drivers whose nets have loads.
+- The flow's default tool paths point into $FLOW_HOME/../tools/install, which is empty here. The
+  script passes openroad, sta and yosys from the path, and runs make -f from the work folder,
+  because the final report writes into the current folder.
+- After the tree, the post-CTS repair added one dlygate4sd3_1 on start, which missed hold by
+  0.23 ns at the fast corner. The worst setup path is the 25 ns bound on the reset tree.
+
 ## Crossings
 
 `make crossings` runs each block's shortest bench once at the crossings that the specification's

@@ -82,17 +82,24 @@ def spectrum(spec, out, run):
 def wakeup(spec, out, run):
     folder = spec / "wakeup" / "tt"
     data = np.loadtxt(folder / "supply.txt")
-    time_us, current_ua, pd = data[:, 0] * 1e6, data[:, 1] * 1e6, data[:, 3]
+    time, current, pd = data[:, 0], data[:, 1], data[:, 3]
+
+    # The package rings after every clock edge, so the current is averaged over each clock period.
+    edges = np.arange(0, time[-1], 125e-9)
+    charge = np.concatenate(([0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)))
+    mean_ua = np.diff(np.interp(edges, time, charge)) / 125e-9 * 1e6
+    middle_us = (edges[1:] + edges[:-1]) / 2 * 1e6
+
     _, codes = read_codes(folder / "codes.txt")
     fig, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4.6), dpi=100, sharex=True)
     upper.set_title(f"Supply current and codes across power-down, transistors, tt\n{run}", fontsize=9)
-    upper.plot(time_us, current_ua, linewidth=0.4, label="supply current")
+    upper.step(middle_us, np.abs(mean_ua), where="mid", linewidth=0.6, label="supply current, mean over a clock period")
     upper.set_ylabel("current (uA)")
-    upper.set_yscale("symlog", linthresh=1)
+    upper.set_yscale("log")
     shade = pd > pd.max() / 2
-    upper.fill_between(time_us, 0, 1, where=shade, transform=upper.get_xaxis_transform(), alpha=0.15,
+    upper.fill_between(time * 1e6, 0, 1, where=shade, transform=upper.get_xaxis_transform(), alpha=0.15,
                        color="grey", label="pd high")
-    upper.legend(fontsize=7, loc="upper right")
+    upper.legend(fontsize=7, loc="center")
     upper.grid(True, linewidth=0.3)
     done_us = [edge + 15 * 0.125 for edge in WAKEUP_EDGES_US]
     lower.plot(done_us, codes, "o", markersize=4)

@@ -185,18 +185,18 @@ module luzdriftsar_model #(
     // CHARGE BALANCE
     // A floating node keeps sum_j C_ij (V_i - V_j) = Q_i. A forced node takes its voltage, and its
     // charge is taken again at every step, so that it holds the value at the moment of release.
-    real top_driven, sub_driven;   // sum_j C_ij V_j over the driven nodes
+    real top_driven, sub_driven;   // sum_j C_ij V_j over the driven nodes B7 to SUBSTRATE
     real series, determinant;
-    int  driven;
+
+    // The sum is written out, because Icarus takes twice as long over a loop
+    `define DRIVEN_SUM(row) (row[2] * voltage[2] + row[3] * voltage[3] + row[4] * voltage[4] + row[5] * voltage[5] \
+        + row[6] * voltage[6] + row[7] * voltage[7] + row[8] * voltage[8] + row[9] * voltage[9] + row[10] * voltage[10] \
+        + row[11] * voltage[11] + row[12] * voltage[12] + row[13] * voltage[13] + row[14] * voltage[14])
 
     task solve_charges();
-        top_driven = 0.0;
-        sub_driven = 0.0;
+        top_driven = `DRIVEN_SUM(top_coupling);
+        sub_driven = `DRIVEN_SUM(sub_coupling);
         series = capacitance[TOP][SUB];
-        for (driven = B7; driven < NODES; driven++) begin
-            top_driven += top_coupling[driven] * voltage[driven];
-            sub_driven += sub_coupling[driven] * voltage[driven];
-        end
 
         if (!top_forced && !sub_forced) begin
             determinant = node_total[TOP] * node_total[SUB] - series * series;
@@ -333,5 +333,7 @@ module luzdriftsar_model #(
         ready = 1'b1;
         update();
     end
+
+`undef DRIVEN_SUM
 
 endmodule

@@ -6,7 +6,7 @@ module model_bench;
     localparam real PERIOD     = 125.0;   // 8 MHz
     localparam real RELEASE    = 100.0;   // pd falls
     localparam real START      = 3000.0;  // start rises, so cycle 0 of the first conversion begins at 3062.5 ns
-    localparam real SINE_STEP  = 4.0;     // sine update, well under the plates' time constant
+    localparam real SINE_STEP  = PERIOD / 4.0;    // on the clock's grid, so every sample sees the same steps
 
     logic clk = 1'b0;
     logic pd = 1'b1;

@@ -29,41 +29,55 @@ doc/datasheet.md.
 
 ## Results
 
-The second release draws the DAC array (layout/dac_array.py, 102.6 um x 110.8 um), checks it clean
-in both DRC decks and by LVS, and simulates the extracted array in place in every
-whole-converter bench. The other blocks are still simulated from their SPICE schematics with
-estimated wire loads, so a figure's source is written as schematic with the extracted array.
-Each figure names its run. `CI af68352` is `bash .ci/run` on a clean clone of commit af68352,
-and `sim BENCH CORNER` is `signoff sim signoff/luzdriftsar.toml BENCH --corner CORNER` on the
-netlists of commit 962aa0b, which that commit's netlists equal. Corners are tt, ss_cold and
-ff_hot unless a row says otherwise.
+The third release adds the real-number model (model/luzdriftsar_model.sv) and the rows that it
+judges, the logic's testbench around the model, and the logic routed by the stock OpenROAD flow.
+The DAC array is drawn (layout/dac_array.py, 102.6 um x 110.8 um), checked clean in both DRC
+decks and by LVS, and simulated extracted in every whole-converter bench and in the model's
+parameters. The other blocks are still simulated from their SPICE schematics with estimated wire
+loads. Each figure names its run. `CI 2ef3d84` is `CI=true HOME=$(mktemp -d) bash .ci/run` on a
+clean clone of commit 2ef3d84, and `sim BENCH CORNER` is `signoff sim signoff/luzdriftsar.toml
+BENCH --corner CORNER` on the netlists of commit 962aa0b, which that commit's netlists equal.
+Corners are tt, ss_cold and ff_hot unless a row says otherwise.
 
 | Row | Limit | Result | Worst corner | Run | Source | Status |
 |---|---|---|---|---|---|---|
-| transfer, 17 DC levels, end-point fit | at most 2 LSB | 0.0061 LSB | tt | CI af68352 | schematic, extracted array | met |
+| SNDR, coherent 30 kHz full-scale sine through 2 kOhm | at least 54 dB (stretch 57 dB) | 59.07 dB at tt, 59.50 dB at ss_cold, 58.65 dB at ff_hot | ff_hot | CI 2ef3d84 | model, extracted array | met, stretch met |
+| DNL, 50 fixed-seed mismatch instances a corner | at most 0.8 LSB | 0.313 LSB, the same instance at every corner | all | CI 2ef3d84 | model, extracted array | met |
+| missing codes, same instances | none | none | | CI 2ef3d84 | model, extracted array | met |
+| model against transistor codes on the levels | at most 2 LSB | 0 LSB at tt and ff_hot, 15 LSB at ss_cold | ss_cold | CI 2ef3d84 | model, schematic, extracted array | missed at ss_cold |
+| logic bench around the model, failures | none | none, 1,181 conversions | | CI 2ef3d84 | Icarus, RTL | met |
+| logic reset test, unknown outputs | none | none | | CI 2ef3d84 | Icarus, RTL | met |
+| logic setup slack, slow and fast corners, 5% derate | at least 0 ns | 24.02 ns (slow) | | CI 2ef3d84 | stock flow, routed | met |
+| logic hold slack, same | at least 0 ns | 0.236 ns (fast) | | CI 2ef3d84 | stock flow, routed | met |
+| logic routing and DRC violations | none | none | | CI 2ef3d84 | stock flow, routed | met |
+| transfer, 17 DC levels, end-point fit | at most 2 LSB | 0.0061 LSB | tt | CI 2ef3d84 | schematic, extracted array | met |
 | transfer, 33 DC levels (`make transfer-full`) | at most 2 LSB | 0.0075 LSB | tt | make transfer-full on commit 180db81, 662 s of wall time and 2,503 s of user time | schematic, extracted array | met, outside CI |
-| converter gain error from the end-point fit | none | 0.000% | tt | CI af68352 | schematic, extracted array | printed |
-| levels, back to back, low and high alternating | at most 2 LSB | 0.003 LSB at tt and ff_hot, 17.0 LSB at ss_cold | ss_cold | CI af68352 | schematic, extracted array | missed at ss_cold |
-| wakeup, conversion 2 us after release | at most 2 LSB | 0 LSB at every corner | all | CI af68352 | schematic, extracted array | met |
-| sub-DAC step error in the converter | at most 0.1 LSB | 0.040 LSB at tt, 0.041 LSB at ss_cold, 0.039 LSB at ff_hot | ss_cold | CI af68352 | schematic, extracted array | met |
-| comparator offset, mean and 3 sigma, 30 samples a corner | within 2 mV | mean -0.07, -0.03 and 0.01 mV, sigma 0.23, 0.19 and 0.31 mV at tt, ss_cold and ff_hot, every sample measured | ff_hot | CI af68352 (run logs) | schematic | met |
-| comparator noise, .noise estimate | at most 0.35 mV rms | 0.276 mV at tt, 0.248 mV at ss_cold, 0.305 mV at ff_hot | ff_hot | CI af68352 | schematic | met |
-| auto-zero loop phase margin | at least 60 deg | 111.7 deg at tt, 67.0 deg at ss_cold, 106.2 deg at ff_hot | ss_cold | CI af68352 | schematic, extracted array | met |
-| bias start-up | at most 1 us | 0.20 us at tt, 0.41 us at ss_cold, 0.12 us at ff_hot | ss_cold | CI af68352 | schematic | met |
-| power-down current, 1.9 V, 70 C | at most 100 nA (stretch 20 nA) | 11.7 nA | ff_hot | CI af68352 | schematic, extracted array, fast Liberty | met, stretch met |
-| active power at 500 kS/s | at most 150 uW | 127.5 uW (analog 112.3 uW, logic 15.3 uW) | tt | CI af68352 | schematic, extracted array, OpenSTA | met |
-| preamplifier leaves its second operating point (own row) | within 20 mV | -1.03 mV at ss_cold, 0 mV elsewhere | ss_cold | CI af68352; make crossings | schematic, extracted array | met |
-| output common-mode loop phase margin, az high (own row) | at least 60 deg | 73.5 deg at tt, 85.1 deg at ss_cold, 71.2 deg at ff_hot | ff_hot | CI af68352; make crossings | schematic, extracted array | met |
-| output common-mode loop phase margin, az low (own row) | at least 60 deg | 66.9 deg at tt, 67.4 deg at ss_cold, 63.2 deg at ff_hot | ff_hot | CI af68352; make crossings | schematic, extracted array | met |
-| trial-phase recovery, 50 ns after a full-scale step (own row) | at most 0.1 LSB | 0.031 LSB at tt, 0.055 LSB at ss_cold, 0.022 LSB at ff_hot | ss_cold | CI af68352; make crossings | schematic, extracted array | met |
-| vddl over vdd when rst falls after release (own row) | at least 0.95 | 1.000 at every corner and crossing | | CI af68352; make crossings | schematic | met |
-| rst delay after pd falls (own row) | at most 300 ns | 73.6 ns at tt, 76.0 ns at ss_cold, 93.3 ns at ff_hot, 101.6 ns with ff and passives high | ff_passives_high | CI af68352; make crossings | schematic | met |
-| rst below vdd through a supply ramp with pd high, above 0.9 V (own row) | at most 50 mV | 2.7 mV at ss_cold, under 1 mV elsewhere | ss_cold | CI af68352 | schematic | met |
+| levels, back to back, low and high alternating | at most 2 LSB | 0.003 LSB at tt and ff_hot, 17.0 LSB at ss_cold | ss_cold | CI 2ef3d84 | schematic, extracted array | missed at ss_cold |
+| wakeup, conversion 2 us after release | at most 2 LSB | 0 LSB at every corner | all | CI 2ef3d84 | schematic, extracted array | met |
+| sub-DAC step error in the converter | at most 0.1 LSB | 0.040 LSB at tt, 0.041 LSB at ss_cold, 0.039 LSB at ff_hot | ss_cold | CI 2ef3d84 | schematic, extracted array | met |
+| comparator offset, mean and 3 sigma, 30 samples a corner | within 2 mV | mean -0.07, -0.03 and 0.01 mV, sigma 0.23, 0.19 and 0.31 mV at tt, ss_cold and ff_hot, every sample measured | ff_hot | CI 2ef3d84 (values.csv) | schematic | met |
+| comparator noise, .noise estimate | at most 0.35 mV rms | 0.276 mV at tt, 0.248 mV at ss_cold, 0.305 mV at ff_hot | ff_hot | CI 2ef3d84 | schematic | met |
+| auto-zero loop phase margin | at least 60 deg | 111.7 deg at tt, 67.0 deg at ss_cold, 106.2 deg at ff_hot | ss_cold | CI 2ef3d84 | schematic, extracted array | met |
+| bias start-up | at most 1 us | 0.20 us at tt, 0.41 us at ss_cold, 0.12 us at ff_hot | ss_cold | CI 2ef3d84 | schematic | met |
+| power-down current, 1.9 V, 70 C | at most 100 nA (stretch 20 nA) | 11.7 nA (vdd 7.5 nA, vrefp 2.3 nA, vrefn 2.0 nA) | ff_hot | CI 2ef3d84 | schematic, extracted array, fast Liberty | met, stretch met |
+| active power at 500 kS/s | at most 150 uW | 127.5 uW (analog 112.3 uW, logic 15.3 uW) | tt | CI 2ef3d84 | schematic, extracted array, OpenSTA | met |
+| preamplifier leaves its second operating point (own row) | within 20 mV | -1.03 mV at ss_cold, 0 mV elsewhere | ss_cold | CI 2ef3d84; make crossings | schematic, extracted array | met |
+| output common-mode loop phase margin, az high (own row) | at least 60 deg | 73.5 deg at tt, 85.1 deg at ss_cold, 71.2 deg at ff_hot | ff_hot | CI 2ef3d84; make crossings | schematic, extracted array | met |
+| output common-mode loop phase margin, az low (own row) | at least 60 deg | 66.9 deg at tt, 67.4 deg at ss_cold, 63.2 deg at ff_hot | ff_hot | CI 2ef3d84; make crossings | schematic, extracted array | met |
+| trial-phase recovery, 50 ns after a full-scale step (own row) | at most 0.1 LSB | 0.031 LSB at tt, 0.055 LSB at ss_cold, 0.022 LSB at ff_hot | ss_cold | CI 2ef3d84; make crossings | schematic, extracted array | met |
+| vddl over vdd when rst falls after release (own row) | at least 0.95 | 1.000 at every corner and crossing | | CI 2ef3d84; make crossings | schematic | met |
+| rst delay after pd falls (own row) | at most 300 ns | 73.6 ns at tt, 76.0 ns at ss_cold, 93.3 ns at ff_hot, 101.6 ns with ff and passives high | ff_passives_high | CI 2ef3d84; make crossings | schematic | met |
+| rst below vdd through a supply ramp with pd high, above 0.9 V (own row) | at most 50 mV | 2.7 mV at ss_cold, under 1 mV elsewhere | ss_cold | CI 2ef3d84 | schematic | met |
 | top-plate restore 400 ns after a 0.98 V step (own target) | at most 0.098 mV | 0.36 mV at tt, 1.27 mV at ss_cold, 0.057 mV at ff_hot, 0.90 mV with ff and passives high | ss_cold | sim restore, each corner; make crossings | schematic, extracted array | missed |
-| SNDR, DNL, missing codes, model agreement | see the specification | not built | | | model | open |
-| logic bench and flow | see the specification | not built | | | logic | open |
 
-The drawn array alone (`signoff run signoff/dac_array.toml` in CI af68352, extracted):
+The model's figures come from parameters that each bench takes at its own corner and sample: the
+extracted array's units as ngspice draws them from the kit's cap_mim_m3_1 model with the run's
+seed, its wiring capacitance, and, for the sine and levels benches, the comparator's offset and
+noise from the offset and noise decks. The three planted faults (a sub-DAC without its
+termination, the two smallest main bits swapped, and the sample cycle one cycle early in the
+logic) each fail their row in CI 2ef3d84.
+
+The drawn array alone (`signoff run signoff/dac_array.toml` in CI 2ef3d84, extracted):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -102,7 +116,10 @@ make test
 
 tools/setup.sh runs once, through the stamp build/setup.stamp. `make crossings` runs each
 block's shortest bench at the crossings of the specification's ranges, and `make transfer-full`
-the transfer over 33 DC levels, both outside CI.
+the transfer over 33 DC levels, both outside CI. `make logic-flow` takes sar_ctrl through the
+stock OpenROAD flow into build/flow. After a whole sign-off run, `make plots RUN='CI <commit>'`
+draws the datasheet's plots from its run folders, and `python3 doc/area_estimate.py
+build/flow/logs/sky130hd/sar_ctrl/base` prints the area estimate.
 
 `signoff` is a tool that the project needs and does not contain. It judges the benches, rows,
 layout and planted faults of `signoff/luzdriftsar.toml` (the converter) and

@@ -50,6 +50,106 @@ With pd high, vddl stays off and the logic's reset follows vdd to within 3 mV on
 depending on the ramp rate, well below the 1.7 V minimum. With the supply settled, the reset is
 released 72 ns to 102 ns after pd falls, with vddl at the full supply.
 
+## Wake-up
+
+The wake-up bench converts code 100, powers the macro down while vin moves to code 920, releases
+pd and starts a conversion 2 us later, then repeats the sequence back to code 100. In the CI run of
+commit 2ef3d84 at tt, the supply current, averaged over each clock period, falls from about
+60 uA to 0.1 uA in the first period after pd rises and to 10 nA within 2 us, as the gated rail
+discharges. It is back at 52 uA to 60 uA within 0.3 us of release. The first code after each
+release equals the settled code behind it (100, 920 and 100) at every corner.
+
+![Supply current and codes across power-down](wakeup.png)
+
+## Power-down current
+
+At 1.9 V, fast corner, 70 C, from transistors, with the logic's leakage from the fast Liberty as
+a load on the gated rail:
+
+| Source | Current |
+|---|---|
+| vdd (bias, comparator, switch drivers, header and the gated logic) | 7.49 nA |
+| vrefp | 2.26 nA |
+| vrefn | 1.98 nA |
+| total | 11.7 nA |
+
+These are the figures of the powerdown bench in the CI run of commit 2ef3d84. Without the
+header, the logic alone would leak 1,546 nW at ff_100C_1v95, about 0.8 uA.
+
+## Area
+
+The DAC array is drawn (layout/dac_array.py) and measures 102.6 um x 110.8 um. The rest of the
+macro is not drawn yet. Its area is estimated by doc/area_estimate.py from the device areas of
+the schematics, with a factor for each kind of block, and from the die of the routed logic:
+
+| Block | Area (um2) |
+|---|---|
+| dac_array, drawn | 11,368 |
+| preamp, with the reference capacitor's 261 units | 11,444 |
+| ref_decap | 19,500 |
+| logic_header | 3,771 |
+| bias | 480 |
+| latch | 56 |
+| dac_switches | 94 |
+| sar_ctrl, routed die of the flow | 3,822 |
+| routing and ring, 20% | 10,107 |
+| macro, estimated | 60,642 |
+
+The estimate assumes the reference capacitor drawn as its own array at the DAC's pitch, and no
+MIM capacitor over active devices. Stacking the reference capacitor over the decoupling MOS
+would save about 7,500 um2.
+
 ## Performance
 
-The figures are in the results table of the README, each with the run that made it.
+Each figure is the worst over the tt, ss_cold and ff_hot corners unless its row names one, from
+`signoff run` in the CI run of commit 2ef3d84 (`CI=true HOME=$(mktemp -d) bash .ci/run` on a clean
+clone). Transistor figures come from the schematics with the extracted DAC array in place; model
+figures from the real-number model with the parameters that
+its bench takes at each corner from the extracted array, the kit's mismatch model and the
+comparator's block runs.
+
+| Figure | Limit | Result | Source |
+|---|---|---|---|
+| SNDR, 30 kHz full-scale sine through 2 kOhm | at least 54 dB (stretch 57 dB) | 58.65 dB at ff_hot, 59.07 dB at tt, 59.50 dB at ss_cold | model |
+| DNL, 50 mismatch instances a corner | within 0.8 LSB | 0.313 LSB | model |
+| missing codes, same instances | none | none | model |
+| model against transistors, same levels, noise off | within 2 LSB | 0 LSB at tt and ff_hot, 15 LSB at ss_cold (missed) | model, schematic |
+| transfer, 17 levels after an end-point fit | within 2 LSB | 0.006 LSB at tt | schematic |
+| levels, back to back, full-scale steps | within 2 LSB | 0.003 LSB at tt and ff_hot, 17.0 LSB at ss_cold (missed) | schematic |
+| first conversion 2 us after release | within 2 LSB | 0 LSB | schematic |
+| comparator offset, mean and 3 sigma of 30 samples | within 2 mV | -0.93 mV to 0.94 mV at ff_hot | schematic |
+| comparator noise, .noise estimate | at most 0.35 mV rms | 0.305 mV at ff_hot | schematic |
+| power-down current, 1.9 V, fast, 70 C | at most 100 nA (stretch 20 nA) | 11.7 nA | schematic, fast Liberty |
+| active power at 500 kS/s, tt | at most 150 uW | 127.5 uW | schematic, OpenSTA |
+| logic setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 24.02 ns and 0.236 ns | routed logic |
+
+Two rows miss at ss_cold. Back-to-back conversions with full-scale steps leave up to 17 LSB on
+the top plate there, because the preamplifier does not restore top within the track phase, and
+the model, which has no such restore, differs from those codes by the same amount. The first
+conversion after a power-down release settles, because top then starts from its clamp on vrefn,
+about 0.4 V from its auto-zero level: the wake-up row, which moves vin across the range in
+power-down, holds at every corner.
+
+![Transfer error](transfer_error.png)
+
+![DNL of the worst mismatch instance](dnl_worst.png)
+
+![Spectrum of a 30 kHz sine](sine_spectrum.png)
+
+## Real-number model
+
+model/luzdriftsar_model.sv models the converter for system simulation in Icarus. It runs the
+conversion logic rtl/sar_ctrl.sv as it is, samples vin through 2 kOhm onto the bottom plates,
+balances the charges of top and sub with every unit of the array, and decides against the
+comparator's offset and a seeded Gaussian noise at each decision. Its ports are those of the
+macro, except that vin is a real and the supplies and references come from its parameter file.
+
+| Plusarg | Meaning |
+|---|---|
+| +parameters=FILE | parameter file, as benches/model_params.py writes it |
+| +seed=N | seed of the comparator noise |
+| +noise_off | no comparator noise |
+
+The model does not simulate the top plate's restore in track, so its codes match the
+transistors' only where that restore settles (every corner but ss_cold with back-to-back
+full-scale steps, see the levels row).

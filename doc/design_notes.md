@@ -395,15 +395,25 @@ their own mismatch switch dropped so that the header decides.
 - The extraction leaves a node untied_substrate under the array, on which 303 fF of wiring
   capacitance ends (75 fF to b7, 44 fF to vss, 27 fF to top). Magic marks it floating, but
   signoff's netlister ties it to ground through 1 mOhm, so every transistor run grounds it. The
-  model ties it to vss as well. Left floating, it couples each bit line into top by about 1.6 fF,
-  which would be 8% of b0.
+  model ties it to vss as well. Left floating, it would couple each bit line into top, b0 by
+  about 6.6 fF x 27 fF / 303 fF = 0.6 fF, 3% of its unit.
 - The first model read its switches at the step that changed them, so when az fell the charge on
   top was taken with the plates where the previous update had left them, before vin had moved.
   Every code came one conversion late. Each step now first settles the old switch state up to the
   present, and only then applies the new one.
 - The first model took 4.5 ms of CPU a conversion, mostly in a general elimination over three
   floating nodes with automatic arrays. With the substrate driven, top and sub are solved in closed
-  form, and a conversion takes about 0.7 ms, 12 s for the 16,300 conversions of a DNL ramp.
+  form (0.7 ms a conversion), and with the sums over the driven nodes written out instead of
+  looped, which Icarus runs in about half the time, a conversion of the DNL ramp takes about
+  0.5 ms. A DNL run (16,300 conversions) took 8 s to 13 s in CI 2ef3d84, against 12 s to 20 s in
+  CI 7a49902.
+- The sine bench first stepped vin every 4 ns, off the clock's grid, so each sample saw the
+  staircase at another phase (a timing error of up to 2 ns, by calculation 0.08 mV rms at the
+  sine's slope), and the 500 steps a conversion cost three quarters of the run. vin now steps
+  every 31.25 ns on the clock's grid, so the sampled value is the same linear filter of the sine
+  for every sample. SNDR
+  at tt went from 59.17 dB to 59.07 dB (sim sine tt, both with the noise seed of the nominal run),
+  and a run took 23 s to 24 s in CI 2ef3d84 against 47 s to 49 s in CI 7a49902.
 - rst first followed pd through an inertial delay, so a pd pulse shorter than 100 ns never held
   rst for the header's delay, and rst rose at time zero before the logic waited on it. rst now
   falls 100 ns after the last fall of pd, and power-on gives the logic its reset edge.
@@ -416,8 +426,8 @@ their own mismatch switch dropped so that the header decides.
 
 ### Planted fault of the model
 
-The fault must move a figure of the model. Candidates were tried on the sine bench at tt (SNDR
-59.17 dB without a fault): first-stage loads of 4 kOhm instead of 40 kOhm raised the noise to
+The fault must move a figure of the model. Candidates were tried with `signoff sim` of the sine
+bench at tt on patched copies of commit 7a49902's sources (SNDR 59.17 dB without a fault): first-stage loads of 4 kOhm instead of 40 kOhm raised the noise to
 0.36 mV and gave 57.75 dB, and the sub-DAC's weights swapped gave 55.72 dB with 256 codes missing.
 Both pass the SNDR row. The main array's two smallest bits swapped, in the schematic's generator
 and the layout's net map alike so that LVS passes, gave 46.23 dB, and stands as the fault on the
@@ -473,6 +483,40 @@ the first-stage output level and starved the second stage. The diode-referred fi
 mended that.
 
 ## Run times
+
+### Third release
+
+The CI run of commit 2ef3d84 (`CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone, nothing
+else running) took 1,652 s of wall time on 8 cores and ended in SIGNOFF PASS for the array and
+SIGNOFF OPEN for the converter (levels and model_agreement at ss_cold). Its spec check took
+1,411 s and its three planted faults 127 s. `make test` ran the stock flow once more for the
+routed netlist's gate-level test (92 s of wall time, 114 s of CPU on two threads). The CI run of
+commit 7a49902, before the model was made faster, took 1,719 s.
+
+This machine ran the same transistor benches 1.5 to 1.9 times slower than in CI af68352 (levels
+780 s to 801 s against 534 s to 556 s, with the same decks), with nothing else running, so the
+wall times below are not comparable with the older tables. Each is the time from the first to the
+last file written in the run's folder. signoff starts the benches in the order of the rows in
+the specification's limits file, so active and powerdown wait until the offset samples are done,
+and active ends the spec check.
+
+| Bench | Runs | Wall time a run | Started |
+|---|---|---|---|
+| wakeup | 3 corners | 929 s to 995 s | at once |
+| levels | 3 corners, with the model's block runs beside | 780 s to 801 s | at once |
+| transfer | 1 at tt, four decks side by side | 619 s | at once |
+| subdac | 3 corners | 104 s to 125 s | at once |
+| offset | 90 (30 a corner) | 7 s to 18 s, 807 s in all | after 353 s |
+| powerdown | 1 at ff_hot | 179 s | after 834 s |
+| active | 1 at tt | 575 s | after 835 s |
+| sine | 3 corners | 23 s to 24 s | after 835 s |
+| dnl | 150 (50 a corner) | 8 s to 13 s, 1,389 s in all | after 859 s |
+| logic_flow | 1 | 91 s | after 1,120 s |
+| trial_recovery | 3 corners | 49 s to 51 s | after 1,127 s |
+| header, second_state | 3 corners each | 14 s to 23 s | after 1,120 s |
+| logic_bench, cm_loop, az_loop, noise, bias_startup | 1 or 3 each | 2 s to 4 s | |
+
+### Second release
 
 The CI run of commit af68352 (`CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone, nothing
 else running) took 980 s of wall time on 8 cores and ended in SIGNOFF PASS for the array and

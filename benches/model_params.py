@@ -158,13 +158,12 @@ def mismatch_switch():
     return int(found[-1])
 
 
-def caps_deck(capacitors, mismatch=True):
+def caps_deck(capacitors):
     probes = [f"@c.xdac.{one.name.lower()}{'.c1' if one.kind == 'unit' else ''}[capacitance]" for one in capacitors]
     prints = [f"print {' '.join(probes[start:start + 8])}" for start in range(0, len(probes), 8)]
     return "\n".join([
         "dac_array capacitances as evaluated",
         f".include {signoff_file('HEADER')}",
-        "" if mismatch else ".param MC_MM_SWITCH=0",
         f".include {signoff_file('NETLIST')}",
         "",
         f"xdac {' '.join(PORTS)} dac_array",
@@ -183,12 +182,11 @@ def dac_capacitances(folder):
     return measured_capacitances(folder)[0]
 
 
-def measured_capacitances(folder, mismatch=True):
-    """The capacitors of dac_capacitances and the run's CPU seconds. Without mismatch, every unit
-    takes the corner's nominal value."""
+def measured_capacitances(folder):
+    """The capacitors of dac_capacitances and the run's CPU seconds."""
     capacitors, _ = parse_array(signoff_file("NETLIST").read_text())
     check_units(capacitors)
-    log, seconds = simulate(Path(folder), caps_deck(capacitors, mismatch))
+    log, seconds = simulate(Path(folder), caps_deck(capacitors))
     values = {name: value for name, value in
               re.findall(r"(?m)^@c\.xdac\.(\w+)(?:\.c1)?\[capacitance\]\s*=\s*(\S+)\s*$", log)}
     result = []
@@ -243,17 +241,16 @@ def environment(name):
     return value
 
 
-def write_parameters(path, dac=True, comparator=True):
+def write_parameters(path, comparator=True):
     """Writes the model's parameter file from simulations at this corner and sample, and returns
-    its figures. Without dac, the array is ideal: units at the corner's nominal value, no wiring.
-    Without comparator, offset and noise are zero."""
+    its figures. Without comparator, offset and noise are zero."""
     try:
-        return parameters(path, dac, comparator)
+        return parameters(path, comparator)
     except ValueError as error:
         sys.exit(f"error: {error}")
 
 
-def parameters(path, dac, comparator):
+def parameters(path, comparator):
     folder = Path(environment("DIR")) / "model_params"
     conditions = {"corner": environment("CORNER"), "vdd": environment("VDD"), "vrefp": environment("VREFP"),
                   "vrefn": environment("VREFN"), "temperature": environment("TEMP")}
@@ -263,7 +260,7 @@ def parameters(path, dac, comparator):
     if comparator and missing:
         sys.exit(f"error: $SIGNOFF_NETLIST lacks {', '.join(missing)}, which the offset and noise decks need")
 
-    jobs = [lambda: measured_capacitances(folder / "caps", mismatch=dac)]
+    jobs = [lambda: measured_capacitances(folder / "caps")]
     if comparator:
         jobs += [lambda: comparator_figure(folder / "offset", "offset", "offset_mv"),
                  lambda: comparator_figure(folder / "noise", "noise", "noise_mv")]
@@ -272,13 +269,11 @@ def parameters(path, dac, comparator):
     (capacitors, caps_seconds), *comparator_results = results
 
     units = [farad for *_, farad, kind in capacitors if kind == "unit"]
-    if not dac:
-        capacitors = [one for one in capacitors if one[3] != "wire"]
     spread_pct = 100 * statistics.stdev(units) / statistics.mean(units)
-    if switch and dac and not MISMATCH_PCT[0] <= spread_pct <= MISMATCH_PCT[1]:
+    if switch and not MISMATCH_PCT[0] <= spread_pct <= MISMATCH_PCT[1]:
         sys.exit(f"error: the units spread by {spread_pct:.4f}% with MC_MM_SWITCH=1, outside "
                  f"{MISMATCH_PCT[0]}% to {MISMATCH_PCT[1]}%, so the kit's mismatch was not drawn per unit")
-    if (not switch or not dac) and spread_pct > 1e-6:
+    if not switch and spread_pct > 1e-6:
         sys.exit(f"error: the units spread by {spread_pct:.4f}% without mismatch")
 
     figures = {"unit_count": len(units), "unit_sigma_pct": spread_pct, "caps_cpu_s": caps_seconds}
@@ -289,7 +284,7 @@ def parameters(path, dac, comparator):
         figures.update(offset_mv=offset_mv, noise_mv=noise_mv, offset_cpu_s=offset_seconds, noise_cpu_s=noise_seconds)
 
     lines = ["# luzdriftsar model parameters, written by benches/model_params.py"]
-    if switch and (dac or comparator):
+    if switch:
         lines.append(f"# mismatch sample of seed {os.environ.get('SIGNOFF_SEED') or 'unknown'}")
     for key, value in conditions.items():
         lines.append(f"{key} {value}" if key == "corner" else f"{key} {finite(value, key):g}")
@@ -300,8 +295,6 @@ def parameters(path, dac, comparator):
     else:
         lines += ["offset 0   # comparator left ideal in this run", "noise 0"]
 
-    if not dac:
-        lines.append("# ideal array: no mismatch, no wiring capacitance")
     tie = substrate_tie()
     on_substrate = sum(farad for node1, node2, farad, _ in capacitors if "substrate" in (node1, node2))
     if on_substrate:

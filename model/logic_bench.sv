@@ -88,8 +88,8 @@ module logic_bench;
         end
     end
 
-    // The checks begin at the first falling edge in reset. rst rises from unknown at time 0, and the
-    // logic's flip-flops can miss that edge and clear only at the clock edges that follow.
+    // The checks begin at the first falling edge in reset, once the power-on reset has cleared the
+    // logic, as the rail coming up would.
     always @(negedge clk)
         if (dut.rst === 1'b1 && $realtime > PERIOD / 2.0)
             armed = 1'b1;

@@ -493,6 +493,10 @@ SIGNOFF OPEN for the converter (levels and model_agreement at ss_cold). Its spec
 routed netlist's gate-level test (92 s of wall time, 114 s of CPU on two threads). The CI run of
 commit 7a49902, before the model was made faster, took 1,719 s.
 
+The CI run of commit 170f621, which differs from 2ef3d84 only in an unused path of the
+parameter writer and a testbench comment, gave the same figures in 1,439 s of wall time (spec
+check 1,237 s, planted faults 103 s).
+
 This machine ran the same transistor benches 1.5 to 1.9 times slower than in CI af68352 (levels
 780 s to 801 s against 534 s to 556 s, with the same decks), with nothing else running, so the
 wall times below are not comparable with the older tables. Each is the time from the first to the

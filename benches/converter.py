@@ -1,5 +1,6 @@
 import os
 import re
+import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -87,18 +88,29 @@ let edges = {FIRST_EDGE * 1e6:.4f}u + 2u * vector(conversions)
 """
 
 
+def simulate(folder, text):
+    """Run one deck in its own folder on one thread, and return its log and CPU seconds; any failure
+    stops the bench."""
+    if not shutil.which("ngspice"):
+        sys.exit("error: ngspice is not on the PATH")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(text)
+    with open(folder / "deck.log", "w") as log_file:
+        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log_file, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    code = os.waitstatus_to_exitcode(status)
+    log = (folder / "deck.log").read_text()
+    trouble = [line.strip() for line in log.split("\n") if FAILURE.search(line)]
+    if code or trouble:
+        sys.exit(f"error: ngspice failed in {folder}: {(trouble or [f'exit code {code}'])[0]}")
+    return log, usage.ru_utime + usage.ru_stime
+
+
 def run(folder, text, top=None):
-    """Run one deck in its own folder on one thread, and return its log; any failure stops the bench."""
+    """simulate() of a deck of the whole converter, with its top level beside it; returns the log."""
     folder.mkdir(parents=True, exist_ok=True)
     top_level(folder, top)
-    (folder / "deck.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "deck.log").write_text(log)
-    trouble = [line.strip() for line in log.split("\n") if FAILURE.search(line)]
-    if done.returncode or trouble:
-        sys.exit(f"error: ngspice failed in {folder}: {(trouble or [f'exit code {done.returncode}'])[0]}")
-    return log
+    return simulate(folder, text)[0]
 
 
 def run_all(jobs):

@@ -2,9 +2,7 @@ import argparse
 import math
 import os
 import re
-import shutil
 import statistics
-import subprocess
 import sys
 from collections import Counter, namedtuple
 from concurrent.futures import ThreadPoolExecutor
@@ -12,7 +10,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.converter import FAILURE, ROOT, signoff_file  # noqa: E402
+from benches.converter import ROOT, signoff_file, simulate  # noqa: E402
 from cells.make_dac_array import DUMMIES, MAIN, SUB, UNIT  # noqa: E402
 
 PORTS = ["top", "sub", *MAIN, *SUB, "vss"]
@@ -133,23 +131,6 @@ def check_units(capacitors, expected=None):
 
 
 # SIMULATION
-
-def simulate(folder, text):
-    """One ngspice run of a deck in its own folder, and its log and CPU seconds."""
-    if not shutil.which("ngspice"):
-        sys.exit("error: ngspice is not on the PATH")
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(text)
-    with open(folder / "deck.log", "w") as log_file:
-        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log_file, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    log = (folder / "deck.log").read_text()
-    trouble = [line.strip() for line in log.split("\n") if FAILURE.search(line)]
-    if process.returncode or trouble:
-        sys.exit(f"error: ngspice failed in {folder}: {(trouble or [f'exit code {process.returncode}'])[0]}")
-    return log, usage.ru_utime + usage.ru_stime
-
 
 def mismatch_switch():
     found = re.findall(r"(?im)^\s*\.param\s+mc_mm_switch\s*=\s*(\d)\s*$", signoff_file("HEADER").read_text())

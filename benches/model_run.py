@@ -9,8 +9,6 @@ from measure.codes import read_codes  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = ["model/model_bench.sv", "model/luzdriftsar_model.sv", "rtl/sar_ctrl.sv"]
-LSB = 1 / 1020
-VREFN = 0.4
 
 
 def compile_model(folder):

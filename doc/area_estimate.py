@@ -13,8 +13,8 @@ sys.path.insert(0, str(ROOT))
 from layout.dac_array import draw  # noqa: E402
 
 # FACTORS
-# Drawn area over device area, from habits of analog layout in this kit: large MOS capacitors and
-# headers tile densely, small devices spend most of their area on contacts, spacing and guard rings.
+# Drawn area over device area, assumed: large MOS capacitors and headers tile densely, small
+# devices spend most of their area on contacts, spacing and guard rings.
 MOS_FACTOR = {"ref_decap": 1.3, "logic_header": 1.5}
 SMALL_MOS_FACTOR = 6.0
 WIRING = 1.2  # routing between blocks and the macro's ring

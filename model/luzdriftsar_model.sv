@@ -332,6 +332,8 @@ module luzdriftsar_model #(
         switch_trial = 10'd0;
         ready = 1'b1;
         update();
+        $display("luzdriftsar_model: %0d units, offset %g V, noise %g V rms%0s", unit_count, offset, noise,
+                 noise_on ? "" : " (off)");
     end
 
 `undef DRIVEN_SUM

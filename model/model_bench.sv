@@ -100,11 +100,10 @@ module model_bench;
             forever #(SINE_STEP) vin = sine_at($realtime);
     end
 
-    // Held levels change as done rises ahead of the next conversion, as the transistor benches do.
-
     int converted = 0;
 
-    // done passes through unknown as the rail comes up, before the first clock edge resets the logic
+    // Held levels change as done rises ahead of the next conversion, as the transistor benches do.
+    // posedge also fires on a change to or from unknown, so done must be a known high.
     always @(posedge done)
         if (done === 1'b1) begin
             #1;

@@ -31,7 +31,7 @@ fi
 
 # CHECKS
 missing=0
-for tool in ngspice iverilog vvp yosys sta magic netgen klayout signoff; do
+for tool in ngspice iverilog vvp yosys sta openroad magic netgen klayout signoff; do
     command -v "$tool" > /dev/null || { echo "missing tool: $tool"; missing=1; }
 done
 [ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/sky130A" ] || { echo "missing PDK: \$PDK_ROOT/sky130A"; missing=1; }

@@ -52,6 +52,7 @@ Corners are tt, ss_cold and ff_hot unless a row says otherwise.
 | logic routing and DRC violations | none | none | | CI 2ef3d84 | stock flow, routed | met |
 | transfer, 17 DC levels, end-point fit | at most 2 LSB | 0.0061 LSB | tt | CI 2ef3d84 | schematic, extracted array | met |
 | transfer, 33 DC levels (`make transfer-full`) | at most 2 LSB | 0.0075 LSB | tt | make transfer-full on commit 180db81, 662 s of wall time and 2,503 s of user time | schematic, extracted array | met, outside CI |
+| converter gain error from the end-point fit | none | 0.000% | tt | CI 2ef3d84 | schematic, extracted array | printed |
 | levels, back to back, low and high alternating | at most 2 LSB | 0.003 LSB at tt and ff_hot, 17.0 LSB at ss_cold | ss_cold | CI 2ef3d84 | schematic, extracted array | missed at ss_cold |
 | wakeup, conversion 2 us after release | at most 2 LSB | 0 LSB at every corner | all | CI 2ef3d84 | schematic, extracted array | met |
 | sub-DAC step error in the converter | at most 0.1 LSB | 0.040 LSB at tt, 0.041 LSB at ss_cold, 0.039 LSB at ff_hot | ss_cold | CI 2ef3d84 | schematic, extracted array | met |

@@ -55,9 +55,9 @@ released 72 ns to 102 ns after pd falls, with vddl at the full supply.
 The wake-up bench converts code 100, powers the macro down while vin moves to code 920, releases
 pd and starts a conversion 2 us later, then repeats the sequence back to code 100. In the CI run of
 commit 2ef3d84 at tt, the supply current, averaged over each clock period, falls from about
-60 uA to 0.1 uA in the first period after pd rises and to 10 nA within 2 us, as the gated rail
-discharges. It is back at 52 uA to 60 uA within 0.3 us of release. The first code after each
-release equals the settled code behind it (100, 920 and 100) at every corner.
+60 uA to 0.1 uA in the first period after pd rises and to 10 nA within 2 us. It is back above
+50 uA within 0.3 us of release. The first code after each release (920, then 100) equals the
+settled code behind it at every corner.
 
 ![Supply current and codes across power-down](wakeup.png)
 
@@ -103,24 +103,24 @@ would save about 7,500 um2.
 
 Each figure is the worst over the tt, ss_cold and ff_hot corners unless its row names one, from
 `signoff run` in the CI run of commit 2ef3d84 (`CI=true HOME=$(mktemp -d) bash .ci/run` on a clean
-clone). Transistor figures come from the schematics with the extracted DAC array in place; model
-figures from the real-number model with the parameters that
-its bench takes at each corner from the extracted array, the kit's mismatch model and the
-comparator's block runs.
+clone). Transistor figures come from the schematics with the extracted DAC array in place, except
+the comparator's offset and noise, whose benches put one MIM capacitor of the array's size on
+top. Model figures come from the real-number model with the parameters that its bench takes at
+each corner from the extracted array, the kit's mismatch model and the comparator's block runs.
 
 | Figure | Limit | Result | Source |
 |---|---|---|---|
-| SNDR, 30 kHz full-scale sine through 2 kOhm | at least 54 dB (stretch 57 dB) | 58.65 dB at ff_hot, 59.07 dB at tt, 59.50 dB at ss_cold | model |
-| DNL, 50 mismatch instances a corner | within 0.8 LSB | 0.313 LSB | model |
-| missing codes, same instances | none | none | model |
-| model against transistors, same levels, noise off | within 2 LSB | 0 LSB at tt and ff_hot, 15 LSB at ss_cold (missed) | model, schematic |
-| transfer, 17 levels after an end-point fit | within 2 LSB | 0.006 LSB at tt | schematic |
-| levels, back to back, full-scale steps | within 2 LSB | 0.003 LSB at tt and ff_hot, 17.0 LSB at ss_cold (missed) | schematic |
-| first conversion 2 us after release | within 2 LSB | 0 LSB | schematic |
+| SNDR, 30 kHz full-scale sine through 2 kOhm | at least 54 dB (stretch 57 dB) | 58.65 dB at ff_hot, 59.07 dB at tt, 59.50 dB at ss_cold | model, extracted array |
+| DNL, 50 mismatch instances a corner | within 0.8 LSB | 0.313 LSB | model, extracted array |
+| missing codes, same instances | none | none | model, extracted array |
+| model against transistors, same levels, noise off | within 2 LSB | 0 LSB at tt and ff_hot, 15 LSB at ss_cold (missed) | model and schematic, extracted array |
+| transfer, 17 levels after an end-point fit | within 2 LSB | 0.006 LSB at tt | schematic, extracted array |
+| levels, back to back, full-scale steps | within 2 LSB | 0.003 LSB at tt and ff_hot, 17.0 LSB at ss_cold (missed) | schematic, extracted array |
+| first conversion 2 us after release | within 2 LSB | 0 LSB | schematic, extracted array |
 | comparator offset, mean and 3 sigma of 30 samples | within 2 mV | -0.93 mV to 0.94 mV at ff_hot | schematic |
 | comparator noise, .noise estimate | at most 0.35 mV rms | 0.305 mV at ff_hot | schematic |
-| power-down current, 1.9 V, fast, 70 C | at most 100 nA (stretch 20 nA) | 11.7 nA | schematic, fast Liberty |
-| active power at 500 kS/s, tt | at most 150 uW | 127.5 uW | schematic, OpenSTA |
+| power-down current, 1.9 V, fast, 70 C | at most 100 nA (stretch 20 nA) | 11.7 nA | schematic, extracted array, fast Liberty |
+| active power at 500 kS/s, tt | at most 150 uW | 127.5 uW | schematic, extracted array, OpenSTA |
 | logic setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 24.02 ns and 0.236 ns | routed logic |
 
 Two rows miss at ss_cold. Back-to-back conversions with full-scale steps leave up to 17 LSB on

@@ -422,12 +422,17 @@ their own mismatch switch dropped so that the header decides.
   16,384 conversions and 983 cycles, 0.2 LSB apart, and hits every code.
 - The model forces top to its auto-zero level the moment az rises, so it cannot show the top-plate
   restore that the levels row misses at ss_cold. Its codes agree with the transistors' where the
-  restore settles.
+  restore settles: 0 LSB at tt and ff_hot. At ss_cold (CI 170f621) the transistors gave 12, 1004,
+  143, 877, 332, 687, 520 and 519 where the model gave 12, 1008, 140, 880, 330, 690, 505 and 518,
+  each transistor code pulled towards the level before it, which is the restore miss of the
+  levels row. model_agreement is therefore pending with levels, with no attempt of its own: a
+  model that copied the miss would hide it, and the fix belongs in the preamplifier.
 
 ### Planted fault of the model
 
 The fault must move a figure of the model. Candidates were tried with `signoff sim` of the sine
-bench at tt on patched copies of commit 7a49902's sources (SNDR 59.17 dB without a fault): first-stage loads of 4 kOhm instead of 40 kOhm raised the noise to
+bench at tt on patched copies of the sources while commit 7a49902 was written (SNDR 59.17 dB
+without a fault): first-stage loads of 4 kOhm instead of 40 kOhm raised the noise to
 0.36 mV and gave 57.75 dB, and the sub-DAC's weights swapped gave 55.72 dB with 256 codes missing.
 Both pass the SNDR row. The main array's two smallest bits swapped, in the schematic's generator
 and the layout's net map alike so that LVS passes, gave 46.23 dB, and stands as the fault on the

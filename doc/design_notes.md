@@ -411,9 +411,9 @@ their own mismatch switch dropped so that the header decides.
   staircase at another phase (a timing error of up to 2 ns, by calculation 0.08 mV rms at the
   sine's slope), and the 500 steps a conversion cost three quarters of the run. vin now steps
   every 31.25 ns on the clock's grid, so the sampled value is the same linear filter of the sine
-  for every sample. SNDR
-  at tt went from 59.17 dB to 59.07 dB (sim sine tt, both with the noise seed of the nominal run),
-  and a run took 23 s to 24 s in CI 2ef3d84 against 47 s to 49 s in CI 7a49902.
+  for every sample. SNDR at tt went from 59.17 dB to 59.07 dB (sim sine tt, both with the noise
+  seed of the nominal run), and a run took 23 s to 24 s in CI 2ef3d84 against 47 s to 49 s in
+  CI 7a49902.
 - rst first followed pd through an inertial delay, so a pd pulse shorter than 100 ns never held
   rst for the header's delay, and rst rose at time zero before the logic waited on it. rst now
   falls 100 ns after the last fall of pd, and power-on gives the logic its reset edge.
@@ -500,14 +500,17 @@ commit 7a49902, before the model was made faster, took 1,719 s.
 
 The CI run of commit 170f621, which differs from 2ef3d84 only in an unused path of the
 parameter writer and a testbench comment, gave the same figures in 1,439 s of wall time (spec
-check 1,237 s, planted faults 103 s).
+check 1,237 s, planted faults 103 s). The CI run of commit d630009, after a review that gave the
+converter's decks and the model's block runs one ngspice runner, gave the same figures in
+1,683 s (spec check 1,438 s, planted faults 141 s).
 
 This machine ran the same transistor benches 1.5 to 1.9 times slower than in CI af68352 (levels
 780 s to 801 s against 534 s to 556 s, with the same decks), with nothing else running, so the
 wall times below are not comparable with the older tables. Each is the time from the first to the
-last file written in the run's folder. signoff starts the benches in the order of the rows in
-the specification's limits file, so active and powerdown wait until the offset samples are done,
-and active ends the spec check.
+last file written in the run's folder. signoff prints no CPU time a run, and up to fifteen
+processes ran side by side on the eight cores, so each wall time bounds the run's CPU time from
+above. The benches started in the order of the rows in the specification's limits file, so
+active and powerdown waited until the offset samples were done, and active ended the spec check.
 
 | Bench | Runs | Wall time a run | Started |
 |---|---|---|---|

@@ -42,8 +42,8 @@ xhold_nand track_b trial_b hold vdd vss dac_switches_nand2 wn=0.42 wp=0.42 $ min
 xdown_nand rst_b hold down vdd vss dac_switches_nand2 wn={wd} wp={2*wd} $ nfet to vrefn on while high, also in rst
 xup plate up_b vrefp vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58} $ 1.4 V of drive from vrefp
 xdown plate down vrefn vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58} $ 1.4 V of drive to vrefn
-xpass_n plate sample vin vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58} $ well below the 2 kOhm source
-xpass_p plate sample_b vin vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58} $ covers vin up to 1.41 V
+xpass_n plate sample vin vss sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58} $ lvt, regular devices all but turn off at mid-rail at ss_cold
+xpass_p plate sample_b vin vdd sky130_fd_pr__pfet_01v8_lvt w={2.3*wp} l=0.35 ad={2.3*wp*0.29} as={2.3*wp*0.29} pd={4.6*wp+0.58} ps={4.6*wp+0.58} $ lvt at its shortest length, 2.3 times wider for the same drive
 .ends dac_switches_bit
 
 .subckt dac_switches_subbit vdd vss vrefp vrefn trial track_b rst_b plate wn=1 wp=2

@@ -100,8 +100,14 @@ XMCTB1 tailcb ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4
 XMCTB2 tailcb ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of a 6 uA CMFB half tail
 XRCD tailca tailcb vss sky130_fd_pr__res_high_po w=0.35 l=15 $ 15 kOhm, halves the pair's gm for margin in auto-zero
 XMV0 vtopd rstp vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opens the divider in reset
-XMV1 vcm vcm vtopd vtopd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/1, about 60 nA, settles vcm within 0.5 us of reset release
-XMV2 vss vss vcm vcm sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/1, own well, matches XMV1
+XMV1 vcm vcm vtopd vtopd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, 0.4 uA at ss_cold and 1.3 uA at tt, where regular 2/1 devices starved to 2.5 nA
+XMV2 vss vss vcm vcm sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ own well, matches XMV1
+
+* vcm decoupling
+* A full-scale step of top kicks tailca, and vcm with it through the CMFB pair's gate. About
+* 0.8 pF to each rail keeps the kick near 10 mV and the divider's ratio for supply steps.
+XCVN vss vcm vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lvt, inverted at 0.85 V at ss_cold
+XCVP vdd vcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lvt, inverted at 0.85 V below vdd at ss_cold
 
 * COMMON-MODE COMPENSATION
 * In the trial phase the outputs carry about 50 fF of common-mode load against 10 pF in auto-zero,

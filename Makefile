@@ -19,7 +19,7 @@ RTL := rtl/sar_ctrl.sv
 COSIM_VVP := build/rtl/sar_ctrl_cosim.vvp
 NETLIST := build/logic/sar_ctrl.v
 
-.PHONY: all synth levels test test-logic test-gates test-cosim logic-flow logic-power logic-leakage crossings transfer-full plots clean
+.PHONY: all synth levels test test-logic test-gates test-cosim logic-flow logic-power logic-leakage crossings transfer-full array-halo plots clean
 
 all: $(COSIM_VVP) $(NETLIST)
 
@@ -46,6 +46,12 @@ $(DAC_GDS): layout/dac_array.py
 
 doc/dac_array_layout.png: layout/dac_array.py
 	python3 layout/dac_array.py $(DAC_GDS) --png $@
+
+# WIDE-HALO EXTRACTION
+# The array extracted with a coupling halo wider than itself, and its bench at the three corners
+# on that netlist, outside CI. Work files go to build/halo.
+array-halo: $(SETUP_STAMP) $(DAC_GDS)
+	python3 benches/array_halo.py $(DAC_GDS)
 
 # CO-SIMULATION IMAGE
 $(COSIM_VVP): rtl/sar_ctrl_cosim.sv $(RTL)

@@ -104,8 +104,9 @@ xs0 top_s0 sub_s0 0 0 0 0 0 0 0 0 0 s0_v 0 0 dac_array
 .meas ac step_error_lsb param='abs((v_b0 - v_s1 - v_s0) / (v_b0 / 4) - 1)'
 
 * STEP AT MID-SCALE
-* code 511 to 512: b7 against b6 to b0 and three sub-DAC steps, from the capacitances above
+* code 511 to 512: b7 against b6 to b0 and three sub-DAC steps, from the capacitances above,
+* against a quarter of b0 as the step above
 .meas ac msb_over_rest param='i_top_b7 - i_top_b6 - i_top_b5 - i_top_b4 - i_top_b3 - i_top_b2 - i_top_b1 - i_top_b0'
 .meas ac sub_three param='(v_s1 + v_s0) / v_b0 * i_top_b0'
-.meas ac msb_step_error_lsb param='abs(4 * (msb_over_rest - sub_three) / msb_over_rest - 1)'
+.meas ac msb_step_error_lsb param='abs((msb_over_rest - sub_three) / (i_top_b0 / 4) - 1)'
 .end

@@ -38,7 +38,7 @@ WING = 0.5  # more met3 along the straps, so that a strap crosses little bare fi
 PITCH_X = 5.0
 SPINE_GAP = 3.0  # bare field between the top spine and the first column
 GAP_Y = 1.6  # capm to capm between rows
-SUB_GAP = 6.2  # keeps the top and sub straps beyond the 8 um coupling halo of the extraction
+SUB_GAP = 6.2  # room for the vss shield between the top and sub straps
 STRAP_Y = 1.1  # met4 strap and its via3 row in the upper part of the capm
 STRAP = 0.3  # half width of a strap
 VIA3_X = [-1.125, -0.675, -0.225, 0.225, 0.675, 1.125]
@@ -176,6 +176,17 @@ def draw(top_name="dac_array"):
     exit_x = max(bus_x.values()) + 1.0
     box(cell, layer[MET4], join[0], exit_y - STRAP, exit_x, exit_y + STRAP)
     cell.shapes(label[MET4]).insert(db.DText("sub", exit_x - 0.3, exit_y))
+
+    # SHIELD
+    # A vss strap midway between the top and sub straps at both edges of the sub-DAC rows, so that
+    # their coupling does not depend on how far the extraction reaches. Each strap stops short of
+    # the sub join and reaches the ring through met3 under it.
+    for above, below in ((sub_rows[0] - 1, sub_rows[0]), (sub_rows[-1], sub_rows[-1] + 1)):
+        y = (ys[above] + ys[below]) / 2 + STRAP_Y
+        end = join[0] - 0.4
+        box(cell, layer[MET4], spine[1] + 0.4, y - STRAP, end, y + STRAP)
+        square(cell, layer[VIA3], end - 0.165, y, 0.1)
+        box(cell, layer[MET3], end - 0.33, y - STRAP, right, y + STRAP)
 
     return layout
 

@@ -98,16 +98,10 @@ XMCTA2 tailca ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4
 XMCTB0 tailcb ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of a 6 uA CMFB half tail
 XMCTB1 tailcb ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of a 6 uA CMFB half tail
 XMCTB2 tailcb ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of a 6 uA CMFB half tail
-XRCD tailca tailcb vss sky130_fd_pr__res_high_po w=0.35 l=15 $ 15 kOhm, halves the pair's gm for margin in auto-zero
+XRCD tailca tailcb vss sky130_fd_pr__res_high_po w=0.35 l=10 $ 10 kOhm, trades the loop's margin in the trials against its settling in auto-zero
 XMV0 vtopd rstp vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opens the divider in reset
-XMV1 vcm vcm vtopd vtopd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, 0.4 uA at ss_cold and 1.3 uA at tt, where regular 2/1 devices starved to 2.5 nA
+XMV1 vcm vcm vtopd vtopd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, 0.4 uA at ss_cold and 1.3 uA at tt, where regular 2/1 devices starved to 2.5 nA and a step of top kicked vcm by 95 mV
 XMV2 vss vss vcm vcm sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ own well, matches XMV1
-
-* vcm decoupling
-* A full-scale step of top kicks tailca, and vcm with it through the CMFB pair's gate. About
-* 0.8 pF to each rail keeps the kick near 10 mV and the divider's ratio for supply steps.
-XCVN vss vcm vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lvt, inverted at 0.85 V at ss_cold
-XCVP vdd vcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lvt, inverted at 0.85 V below vdd at ss_cold
 
 * COMMON-MODE COMPENSATION
 * In the trial phase the outputs carry about 50 fF of common-mode load against 10 pF in auto-zero,
@@ -115,7 +109,7 @@ XCVP vdd vcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.5
 * load pfets that sets the trial-phase crossing near 30 MHz. Both capacitors sit on nodes that
 * the differential signal leaves still.
 XCMC sense cmfb sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, bottom plate on cmfb
-XCMB vdd cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=9 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ about 0.7 pF on cmfb
+XCMB vdd cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 0.85 pF on cmfb, keeps 60 degrees in the trials with the 10 kOhm
 
 * OUTPUT CLAMP
 * In a full-scale trial one output would rise to within 0.1 V of vdd, where the off lvt pfet of

@@ -47,7 +47,9 @@ def run(job):
     done = subprocess.run(line, cwd=ROOT, capture_output=True, text=True)
     (OUT / f"{bench}-{corner}.log").write_text(" ".join(line) + "\n" + done.stdout + done.stderr)
     runs = {}
-    for log in sorted((ROOT / f"build/signoff/crossings/{bench}-{corner}/spec/{bench}").glob("*/run.log")):
+    # a deck's figures are in run.log, a command bench's in command.log
+    folder = ROOT / f"build/signoff/crossings/{bench}-{corner}/spec/{bench}"
+    for log in sorted([*folder.glob("*/run.log"), *folder.glob("*/command.log")]):
         runs[log.parent.name] = dict(FIGURE.findall(log.read_text(errors="replace")))
     return job, runs, VERDICT.findall(done.stdout), done.returncode
 

@@ -96,6 +96,7 @@ XPRE vdd vss vrefn top outp outn az rst ibias preamp
 XLAT vdd vss outp outn latch rst decision latch
 cdecision decision 0 10f
 
+.option klu
 .tran 1n {stop * 1e6:.4f}u 0 5n
 .save v(top) v(xpre.cref) v(vin) v(vin_ext) {plates}
 

@@ -225,3 +225,81 @@ Checked and found sound by hand: the boost is free in every track and gated from
 through the last trial, the gating devices hold every mirror off in the trials, the detector's
 mismatch (about 7 mV against a trip near 40 mV) gives no false boost, the az buffers gain 3% to 7%
 of load, and the active power stays near 125 uW against 150 uW.
+
+Review of the third release
+---------------------------
+
+The landed netlists, the layout script, the model and its benches and a whole CI run on a clean
+clone were read, and the miss of ``levels`` at ss_cold was traced on short decks of the whole
+converter that saved the plates, top, cref and the preamplifier's nodes at each sampling edge.
+The table keeps each fault with its repair in the fourth release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - 505 after 690 reads 520 at ss_cold. The regular-threshold sampling gates have 0.8 V of
+       drive at mid-rail at 1.7 V and -20 C, so b7's gate is 42 kOhm near 0.93 V and its plate
+       settles with a time constant of about 100 ns, and the plates are 12 mV to 16 mV off when
+       az falls.
+     - serious
+     - nfet_01v8_lvt at the same width and pfet_01v8_lvt at 0.35 um, 2.3 times as wide. b7 peaks
+       at 1.01 kOhm at ss_cold, and the largest plate time constant is 3.5 ns. The off gates'
+       leakage moves the held plates by at most 2.8e-4 LSB.
+     - ``switches`` (gate resistance of every bit over 0.39 V to 1.41 V, and row
+       ``hold_leakage``) at every corner and ``make crossings``. ``levels`` at every corner.
+   * - T2
+     - The vcm divider carries 2.5 nA at ss_cold. A full-scale step kicks vcm by 95 mV through
+       the CMFB pair's gate, and the common mode of top and cref, still moving at sampling,
+       pulls 2.5 mV to 3.1 mV out of vin through the 2 kOhm source.
+     - serious
+     - A divider of two lvt pfets of 1/4 (0.42 uA at ss_cold, 1.26 uA at tt): the kick is
+       4.9 mV and vcm is within 0.07 mV at every sampling edge. The CMFB degeneration went from
+       15 kOhm to 10 kOhm with 0.85 pF on cmfb, so that the common mode settles faster in
+       auto-zero with 60 degrees or more in both phases.
+     - ``levels`` and ``sampled_error`` at every corner, ``cm_loop`` at every corner and
+       ``make crossings``, ``active`` at tt.
+   * - T3
+     - ``restore`` reads top - cref alone, at levels where the gates are strong, so it passed
+       while the plates missed.
+     - moderate
+     - ``sampled_error`` prints, at each sampling edge, the plates weighted by their bits
+       against vin at the pin (with vin at the array) and top - cref against its settled value,
+       referred to the input, for steps into mid-scale from both ends and into the level of the
+       largest plate time constant. Own row at most 0.25 LSB. ``restore`` is gone, and its
+       target is the top - cref part.
+     - ``sampled_error`` at every corner and ``make crossings``. With ff and passives high it
+       reads 0.340 LSB after three recorded attempts, listed in ``signoff/pending``.
+   * - T4
+     - The model forces top to its auto-zero level when az rises and samples vin through an
+       estimated 250 Ohm, so it signs SNDR at ss_cold while the transistors miss there, and
+       its agreement on code centres cannot see less than half an LSB.
+     - serious
+     - MODEL_FIX
+     - ``levels`` (``model_diff_lsb`` and ``sampled_diff_lsb``, own row
+       ``model_sampled_agreement`` at most 0.5 LSB) at every corner, ``sine`` and ``dnl``.
+   * - T5
+     - The top and sub straps sit 8.6 um apart, just beyond Magic's 8 um halo. With a wider
+       halo sub to top is 2.34 fF instead of 0.78 fF, and the array's step error is 0.21, 0.17
+       and 0.26 LSB against 0.1 LSB.
+     - serious
+     - A vss shield strap midway in each gap. Sub to top is 0.78 fF with the default halo and
+       0.80 fF with 200 um, and the step error 0.033 and 0.024 LSB at tt. The planted layout
+       fault is now the shield left floating, since the sub rows at the main row gap now short
+       to the shield.
+     - ``array`` in CI (``signoff/dac_array.toml``), ``make array-halo`` once, recorded in the
+       design notes, and the fault ``shield_floating``.
+   * - T6
+     - The dnl bench finds transitions on a ramp of 16 steps an LSB, the sine bench runs on
+       nominal units while the documents say otherwise, ``array.sp`` divides the mid-scale step
+       error by the ratio under test, and the design notes call a met hold slack a miss.
+     - moderate
+     - DNL_FIX The mid-scale step error is divided by a quarter of b0, and the notes' wording
+       is corrected.
+     - ``dnl`` and ``sine`` at every corner, ``array``, tests/test_measure.py.

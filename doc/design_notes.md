@@ -16,6 +16,22 @@ Figures name the run that made them. A run written as `sim BENCH CORNER` is
   tolerances then gave 0.0545 LSB against 0.0583 LSB at reltol 1e-6, so the bench runs at
   reltol 1e-5 (54 s of CPU, `sim subdac tt`).
 
+- The regular-threshold sampling gates nearly turned off at mid-rail at ss_cold, where 1.7 V and
+  -20 C leave them 0.8 V of drive. `sim switches ss_cold` read b7's gate at 42.1 kOhm at 0.93 V
+  (68.6 kOhm for b6, 162 kOhm for the minimum gates of b3 to b0), so the b7 plate settled with a
+  time constant of 108 ns, and 500 ns after a step of vin the plates were still 12 mV to 16 mV
+  off when az fell. That was most of the 17 LSB by which `levels` missed at ss_cold, with 505
+  read as 520 after 690. The gates are now nfet_01v8_lvt at the same width and
+  pfet_01v8_lvt at 0.35 um, 2.3 times as wide. b7 peaks at 1.01 kOhm at 0.89 V at ss_cold,
+  0.46 kOhm at tt and 0.33 kOhm at ff_hot, and the largest plate time constant over every bit
+  and level is 3.5 ns, 1.3 ns and 0.9 ns (`sim switches`, each corner, commit 81c52aa).
+- The low-threshold gates leak more when off, so `switches` also holds every plate on vrefp and
+  then on vrefn with the gates off and sweeps vin over 0.39 V to 1.41 V. In the trials a plate is
+  held by its reference switch, so what the gates leak from vin moves it only by that switch's
+  drop. The plates' shift, referred to the input, is at most 5.4e-6 LSB at the corners and
+  2.8e-4 LSB with ff at 1.7 V and 70 C, where the gates leak 1.7 nA in all (row `hold_leakage`,
+  at most 0.1 LSB, and `make crossings`).
+
 ## Whole-converter simulation time
 
 - The first `levels` run at tt had not finished 8 conversions after 20 minutes. A 1.5 us
@@ -238,11 +254,56 @@ at ss_cold stay in signoff/pending with these figures.
   corner (`second_state`). Whether the second solution still exists is not shown.
 - `levels` at ss_cold went from 12.0 LSB to 17.0 LSB with the new common-mode loop, before the
   output clamp and with it (16.98 LSB in CI af68352), with the high levels read 4 LSB low and
-  level 505 read as 520. A run with only
-  the 46 kOhm first-stage loads restored gave the same 16.98 LSB, so the common-mode change is
-  the cause. The auto-zero common-mode loop now crosses at 1.15 MHz at ss_cold, against
-  2.38 MHz before, and the restore residue follows the common-mode tail at about 3%. The
-  mechanism is not found yet.
+  level 505 read as 520. Short decks of the whole converter later traced it to the sampling
+  gates and the vcm divider, not to the restore of top (see the fourth release's notes under
+  DAC and switches and below).
+
+### vcm and the sampled error, fourth release
+
+- The pfet divider that sets vcm carried 58.6 nA at tt and 2.5 nA at ss_cold. A full-scale step
+  of top kicked vcm by up to 95 mV through the CMFB pair's gate, and the common mode of top and
+  cref, which follows vcm, drew current from vin through the array and the 2 kOhm source at
+  sampling. The divider is now two pfet_01v8_lvt of 1/4, 0.42 uA at ss_cold, 1.26 uA at tt and
+  2.4 uA at ff_hot. On a deck of the `sampled_error` sequence at ss_cold the step kicks vcm by
+  4.9 mV at most, and vcm is within 0.07 mV of its level at every sampling edge.
+- With 0.8 pF of lvt MOS decoupling from vcm to each rail as well, the kick fell to 1.3 mV but
+  vcm came back more slowly (0.17 mV at the sampling edges), and the trial-phase margin of the
+  common-mode loop fell from 63 to 62 degrees (`sim cm_loop`, each corner). The decoupling was
+  taken out again.
+- `sampled_error` (below) splits the sampled error into the plates' distance from vin at the
+  pin and top - cref against its settled value. With the low-threshold gates and the new
+  divider it gave 0.594 LSB at ss_cold, 0.077 LSB at tt, 0.040 LSB at ff_hot and 0.646 LSB with
+  ff and passives high. At ss_cold 0.38 LSB of it was the drop across the 2 kOhm source: the
+  common mode of top and cref was still settling with a time constant of about 91 ns, 2.2 mV
+  high and falling at 35 mV/us 500 ns after the step, and that movement drew about 0.17 uA
+  through the array. top - cref added 0.15 LSB. This is the first attempt at the
+  `sampled_error` row (at most 0.25 LSB).
+- The second attempt sped up the output common-mode loop in auto-zero, where it crossed at
+  1.25 MHz at ss_cold, by lowering the CMFB pair's degeneration, with more capacitance on cmfb
+  for the trial phase's margin. Each variant below was run with `signoff sim` of `cm_loop` and
+  `sampled_error` on a copy of the netlists (the three corners and the three crossings of
+  `make crossings`):
+
+  | Degeneration, cmfb MOS cap | Sampled error, worst corner | Worst crossing | Trial-phase margin, lowest |
+  |---|---|---|---|
+  | 15 kOhm, 9/9 (first attempt) | 0.594 LSB, ss_cold | 0.646 LSB, ff passives high | 62.9 deg, ff passives high |
+  | 10 kOhm, 9/9 | 0.356 LSB at ss_cold, the only corner run | not run | 59.9 deg at ff_hot |
+  | 11 kOhm, 11/11 | 0.212 LSB, tt | 0.383 LSB, ff passives high | 62.1 deg |
+  | 12 kOhm, 12/12 | 0.412 LSB, ff_hot | 0.727 LSB, ff passives high | 63.2 deg |
+  | 10 kOhm, 10/10 (kept) | 0.247 LSB, tt | 0.340 LSB, ff passives high | 60.7 deg at ff_hot |
+  | 9 kOhm, 10/10 | 0.328 LSB, tt | 0.396 LSB, ff passives high | 59.9 deg at ff_hot |
+  | 9 kOhm, 11/11 | 0.454 LSB, tt | 0.538 LSB, ff passives high | 60.3 deg |
+
+  The error is not monotonic in the crossing frequency, because the faster loop rings, and
+  the value 500 ns after the step depends on where the ringing stands. The kept sizing gives
+  0.247, 0.245 and 0.027 LSB at tt, ss_cold and ff_hot, and 0.340 LSB with ff and passives high.
+- The third attempt shorted the degeneration with an az-gated transmission gate, so that the
+  trial phase keeps its 15 kOhm. The auto-zero margin fell to 58, 43 and 31 degrees at ss_cold,
+  tt and ff_hot, and the sampled error at ss_cold rose to 1.86 LSB. It was not kept.
+- The sampled error with ff and passives high stays above 0.25 LSB after these three attempts.
+  It is listed in signoff/pending with its best figure. The row holds at the three sign-off
+  corners and the other crossings. A faster restore would need a common-mode path that the
+  steady state does not carry, which is a change of the architecture.
 
 ## Drawn DAC array
 
@@ -259,8 +320,26 @@ as `array run` is `signoff run signoff/dac_array.toml`.
 - The first matched extraction gave 3.83 fF from sub to top, because the sub straps ran 4 um
   beside the top straps of the neighbouring rows, inside Magic's 8 um coupling halo. That
   coupling is in parallel with the terminating unit, about 0.4 LSB of step error by hand. The
-  sub-DAC rows now sit 6.2 um from the main rows (0.34 fF left). The same slip is the planted
-  layout fault `sub_straps_beside_top`, caught at 0.45 to 0.65 LSB by the array row.
+  sub-DAC rows were moved to 6.2 um from the main rows, which left 0.78 fF from sub to top in
+  the extraction.
+- That gap put the top and sub straps 8.6 um apart, just beyond the halo, so the figure rested on
+  the extractor's reach. Extracted with a halo of 30 um, sub to top was 2.34 fF and the array
+  bench gave 0.211, 0.172 and 0.259 LSB at tt, ss_cold and ff_hot, and with a halo of 200 um
+  2.37 fF and 0.215, 0.176 and 0.264 LSB (`python3 benches/array_halo.py GDS --halo 30` and
+  `--halo 200` on the array of commit 86bbb64).
+- A vss strap now runs midway in each of the two gaps, 4 um from the straps on either side, and
+  reaches the ring through met3 under the sub join. Sub to top is 0.78 fF with the default halo
+  and 0.80 fF with a halo of 200 um. The array run (`signoff run signoff/dac_array.toml`,
+  commit 76fbefd) gives a step error of 0.033, 0.035 and 0.031 LSB at tt, ss_cold and ff_hot,
+  and `make array-halo` (200 um, same commit) 0.024, 0.028 and 0.020 LSB.
+- The shield also screens s1, s0 and st from the top straps (s1 from 0.12 fF to 0.08 fF), which
+  raised the step error at tt from 0.022 to 0.033 LSB. The default extraction is the
+  pessimistic one here.
+- With the sub rows at the main row gap, the shield's met3 lands on the plates beside it and the
+  extraction stops at the shorts, so the earlier planted fault (sub straps beside top) no longer
+  reaches the array row. The planted layout fault is now `shield_floating`, in which the
+  shield's via3 is left out. The array row catches it at 0.151 LSB at ff_hot (0.120 LSB at tt,
+  0.095 LSB at ss_cold). A shield left out altogether is caught only by `make array-halo`.
 - With the wider gap the strap fringe of sub went to the substrate, 14.8 fF in all. Plate wings
   of 0.6 um, which leave 0.8 um of bare field under a strap, brought it to 13.5 fF.
 - s1, s0 and st then had 0.3 to 0.6 fF of direct coupling to top, and b0 was 0.89% heavy,
@@ -280,6 +359,10 @@ as `array run` is `signoff run signoff/dac_array.toml`.
 - The parasitic of sub is 12.2 fF, above the 10 fF that the sizing assumed. The remainder is the
   met4 strap's fringe over each sub unit, about 0.17 fF a unit, and strap width or position did
   not move it. The step rows hold with margin.
+
+- benches/array.sp divided the mid-scale step error by the ratio under test instead of the LSB,
+  which printed 0.040 LSB for 0.046 LSB. It now divides by a quarter of b0, as the step at every
+  fourth code does, and reads 0.057 LSB at tt in the array run of commit 76fbefd.
 
 The array run passes DRC in both decks, LVS (396 devices, 14 ports) and the array row. Its
 figures, with the extracted top-plate parasitic of 33.3 fF and every main bit's weight within
@@ -325,6 +408,19 @@ the schematic generator, so LVS still matches and the converter's `subdac` row c
   vss), because an nfet gate at 0.4 V gives only 3.8 to 5.1 fF/um2 against 6.9 to 7.3 fF/um2.
 
 ## Benches
+
+- `restore` read top - cref alone, 400 ns after steps to 0.41 V, 1.39 V and 0.59 V, where the
+  sampling gates are strong, so it never saw the plates, and it passed the ss_cold cases that
+  `levels` missed. `sampled_error` takes its place. It runs the DAC, the switches and the
+  comparator under the converter's own sequence around each sampling edge: track and az rise at
+  cycle 14, vin steps as done rises, az falls 500 ns later and track half a cycle after, and the
+  main plates then hold the code of the level as after its last trial. The steps go into
+  mid-scale from both ends of the range, and from the far end into the level where a plate's
+  gate resistance times its capacitance peaks, which the bench reads from the `switches` deck run
+  at its own corner. At each edge it prints the plates' weighted distance from vin at the pin
+  (with vin at the array as part of it) and top - cref against its value after 3.8 us of track,
+  both referred to the input through the attenuation that the trials show. The top - cref part
+  is the old restore target.
 
 - The first code read-out in ngspice's control language weighted each bit with
   `(bit_level > supply / 2)`, which returned the threshold, not 0 or 1, so the codes came out as
@@ -446,8 +542,9 @@ SNDR row, whose three runs are far shorter than the 150 of the DNL rows.
 - The flow's default tool paths point into $FLOW_HOME/../tools/install, which is empty here. The
   script passes openroad, sta and yosys from the path, and runs make -f from the work folder,
   because the final report writes into the current folder.
-- After the tree, the post-CTS repair added one dlygate4sd3_1 on start, which missed hold by
-  0.23 ns at the fast corner. The worst setup path is the 25 ns bound on the reset tree.
+- After the tree, the post-CTS repair added one dlygate4sd3_1 on start for hold at the fast
+  corner. The routed logic keeps 0.236 ns of hold slack there (CI 2ef3d84), which meets the row.
+  The worst setup path is the 25 ns bound on the reset tree.
 
 ## Crossings
 
@@ -456,36 +553,42 @@ ranges allow, outside CI. Slow and cold is the sign-off run's ss_cold (ss, 1.7 V
 high). benches/crossings.toml adds the other three: ff, 1.7 V, 70 C with passives low, ss, 1.7 V,
 -20 C with passives low, and ff, 1.9 V, 70 C with passives high. Each figure below comes from
 `signoff sim benches/crossings.toml BENCH --corner CORNER --out build/signoff/crossings/BENCH-CORNER`
-(offset with `--samples 3 -j 1`), run by `python3 benches/crossings.py --jobs 6` on the netlists
-of commit 962aa0b with the extracted DAC array, in 182 s of wall time and 1,025 s of user time.
-The whole converter's levels, transfer, wakeup and active benches take 15 to 30 minutes a corner
-and are not in it.
+(offset with `--samples 3 -j 1`), run by `python3 benches/crossings.py --jobs 4` on the netlists
+of commit 81c52aa with the extracted DAC array, in 389 s of wall time and 1,148 s of user time,
+with three `levels` runs beside it. The whole converter's levels, transfer, wakeup and active
+benches take 10 to 15 minutes a corner and are not in it.
 
 | Bench | Figure | ss_cold | ff, 1.7 V, 70 C | ss, passives low | ff, passives high |
 |---|---|---|---|---|---|
-| az_loop | phase_margin_deg | 67.0 | 109.3 | 63.8 | 105.1 |
-| cm_loop | cm_pm_az_deg | 85.1 | 71.6 | 85.7 | 75.6 |
-| cm_loop | cm_pm_trial_deg | 67.4 | 67.7 | 69.0 | 62.9 |
-| noise | noise_mv | 0.248 | 0.306 | 0.259 | 0.289 |
-| noise | trial_gain | 52.7 | 44.3 | 47.1 | 59.0 |
-| restore | error_up_mv | 1.27 | 0.052 | 0.249 | 0.799 |
-| restore | error_down_mv | 0.876 | 0.052 | 0.196 | 0.902 |
-| restore | top_level (V) | 0.836 | 0.838 | 0.836 | 0.940 |
-| offset | offset_mv, 3 samples | -0.46 to -0.06 | -0.31 to 0.04 | -0.25 to -0.11 | -0.29 to 0.28 |
-| subdac | step_error_lsb | 0.041 | 0.039 | 0.039 | 0.041 |
+| az_loop | phase_margin_deg | 107.5 | 104.3 | 108.6 | 103.7 |
+| cm_loop | cm_pm_az_deg | 74.0 | 64.7 | 67.6 | 70.2 |
+| cm_loop | cm_pm_trial_deg | 63.3 | 62.4 | 63.7 | 61.3 |
+| noise | noise_mv | 0.249 | 0.306 | 0.260 | 0.291 |
+| noise | trial_gain | 52.7 | 44.1 | 47.1 | 58.9 |
+| switches | r_b7_max_ohm | 1009 | 423 | 1009 | 327 |
+| switches | r_b7_max_at_v (V) | 0.89 | 1.02 | 0.89 | 1.21 |
+| switches | tau_max_ns | 3.46 | 1.17 | 3.46 | 0.90 |
+| switches | leak_na | 0.009 | 1.67 | 0.009 | 0.013 |
+| switches | hold_error_lsb | 5.4e-6 | 2.8e-4 | 5.4e-6 | 3.8e-6 |
+| sampled_error | error_lsb | 0.245 | 0.047 | 0.037 | 0.340 |
+| sampled_error | plates_lsb | 0.232 | 0.027 | 0.025 | 0.321 |
+| sampled_error | array_input_lsb | 0.184 | 0.025 | 0.019 | 0.305 |
+| sampled_error | top_cref_lsb | 0.058 | 0.036 | 0.013 | 0.083 |
+| sampled_error | top_cref_mv | 0.056 | 0.034 | 0.012 | 0.079 |
+| offset | offset_mv, 3 samples | -0.44 to -0.09 | -0.55 to -0.11 | -0.39 to -0.15 | -0.57 to 0.21 |
+| subdac | step_error_lsb | 0.050 | 0.052 | 0.052 | 0.050 |
 | bias_startup | startup_us | 0.405 | 0.164 | 0.335 | 0.190 |
-| second_state | shift_mv | -1.03 | 0 | -0.26 | 0.001 |
-| trial_recovery | recovery_error_lsb | 0.055 | 0.009 | 0.030 | 0.021 |
+| second_state | shift_mv | -0.002 | 0 | -0.001 | 0 |
+| trial_recovery | recovery_error_lsb | 0.054 | 0.009 | 0.030 | 0.021 |
 | header | vddl_at_rst_fall_fraction | 1.000 | 1.001 | 1.000 | 1.001 |
 | header | rst_delay_ns | 76.0 | 96.0 | 72.2 | 101.6 |
 
-Every row of the specification and every own row holds at the crossings. The restore misses
-there as at the corners, and it is listed in signoff/pending. The trial-phase gain spreads by
-1.33 over the corners and crossings (44.3 to 59.0). The same run on the first release's
-preamplifier gave a trial-phase gain of 0.24, a restore residue of 198 mV and no unity crossing
-of the auto-zero loop with slow transistors and passives low, because the low resistors dropped
-the first-stage output level and starved the second stage. The diode-referred first-stage load
-mended that.
+Every row of the specification and every own row holds at the crossings but one: the sampled
+error with ff and passives high, 0.340 LSB against 0.25 LSB, which stays in signoff/pending
+after three recorded attempts (see vcm and the sampled error above). The top - cref part of the
+sampled error, the old restore target, is at most 0.079 mV (0.083 LSB) there. The three offset
+samples a crossing are a spread check only, and their 3-sigma figure (1.51 mV with ff and
+passives high) is not the row's 30-sample statistic.
 
 ## Run times
 

@@ -272,8 +272,8 @@ The table keeps each fault with its repair in the fourth release.
      - ``sampled_error`` prints, at each sampling edge, the plates weighted by their bits
        against vin at the pin (with vin at the array) and top - cref against its settled value,
        referred to the input, for steps into mid-scale from both ends and into the level of the
-       largest plate time constant. Own row at most 0.25 LSB. ``restore`` is gone, and its
-       target is the top - cref part.
+       largest plate time constant. Own row at most 0.25 LSB. ``restore`` is no longer a
+       bench, and its target is the top - cref part.
      - ``sampled_error`` at every corner and ``make crossings``. With ff and passives high it
        reads 0.340 LSB after three recorded attempts, listed in ``signoff/pending``.
    * - T4

@@ -411,7 +411,7 @@ the schematic generator, so LVS still matches and the converter's `subdac` row c
 
 - `restore` read top - cref alone, 400 ns after steps to 0.41 V, 1.39 V and 0.59 V, where the
   sampling gates are strong, so it never saw the plates, and it passed the ss_cold cases that
-  `levels` missed. `sampled_error` takes its place. It runs the DAC, the switches and the
+  `levels` missed. `sampled_error` takes its place as a bench, and the restore deck stays only as the model's block run for the auto-zero time constant. It runs the DAC, the switches and the
   comparator under the converter's own sequence around each sampling edge: track and az rise at
   cycle 14, vin steps as done rises, az falls 500 ns later and track half a cycle after, and the
   main plates then hold the code of the level as after its last trial. The steps go into

@@ -8,6 +8,8 @@ from collections import Counter, namedtuple
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches.converter import ROOT, signoff_file, simulate  # noqa: E402
@@ -15,9 +17,19 @@ from cells.make_dac_array import DUMMIES, MAIN, SUB, UNIT  # noqa: E402
 
 PORTS = ["top", "sub", *MAIN, *SUB, "vss"]
 NODES = {**{port: port for port in PORTS}, "untied_substrate": "substrate"}
+MODEL_NODES = ["top", "sub", *MAIN, *SUB, "vss", "substrate"]  # the model's order
 MIM = UNIT.split()[0]
 UNIT_SIZE = dict(word.split("=") for word in UNIT.split()[1:])
-COMPARATOR_CELLS = ["preamp", "latch", "bias", "ref_decap", "sky130_fd_sc_hd__buf_2"]
+BLOCK_CELLS = ["dac_switches", "preamp", "latch", "bias", "ref_decap", "sky130_fd_sc_hd__buf_2"]
+SOURCE_OHMS = 2000.0  # the model's R_SOURCE
+
+# RESTORE DECK
+# The auto-zero time constant is read from benches/restore.sp, whose vin steps from 0.41 V to
+# 1.39 V and back through 2 kOhm, and whose errors are taken 400 ns after each step.
+RESTORE_SOURCE = "vinput vin_src 0 pwl(0 0.41 2u 0.41 2.005u 1.39 3u 1.39 3.005u 0.41"
+RESTORE_STEP = 0.98
+RESTORE_DELAY = 400e-9
+RESTORE_ERRORS = {"error_up_mv": 1.39, "error_down_mv": 0.41}  # and the level after each step
 
 # A unit of the kit draws sw_mm_cmim / sqrt(w l) with w and l widened by sw_cap_mim_dw, which is
 # 0.15% at 3 um. The band takes the cap corners and the spread of a 320-unit sample.
@@ -139,12 +151,12 @@ def mismatch_switch():
     return int(found[-1])
 
 
-def caps_deck(capacitors):
+def caps_deck(capacitors, header=None):
     probes = [f"@c.xdac.{one.name.lower()}{'.c1' if one.kind == 'unit' else ''}[capacitance]" for one in capacitors]
     prints = [f"print {' '.join(probes[start:start + 8])}" for start in range(0, len(probes), 8)]
     return "\n".join([
         "dac_array capacitances as evaluated",
-        f".include {signoff_file('HEADER')}",
+        f".include {header or signoff_file('HEADER')}",
         f".include {signoff_file('NETLIST')}",
         "",
         f"xdac {' '.join(PORTS)} dac_array",
@@ -163,11 +175,25 @@ def dac_capacitances(folder):
     return measured_capacitances(folder)[0]
 
 
-def measured_capacitances(folder):
-    """The capacitors of dac_capacitances and the run's CPU seconds."""
+def drawn_header(folder):
+    """The run's header with the kit's mismatch switched on, so that the units are drawn with the
+    run's seed where signoff leaves mismatch off (a row without samples)."""
+    text = signoff_file("HEADER").read_text()
+    text, count = re.subn(r"(?im)^(\s*\.param\s+mc_mm_switch\s*=\s*)\d\s*$", r"\g<1>1", text)
+    if not count:
+        sys.exit("error: $SIGNOFF_HEADER sets no MC_MM_SWITCH")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(text)
+    return folder / "header.spice"
+
+
+def measured_capacitances(folder, draw=False):
+    """The capacitors of dac_capacitances and the run's CPU seconds. draw takes the units from the
+    kit's mismatch model whatever the header sets."""
+    folder = Path(folder)
     capacitors, _ = parse_array(signoff_file("NETLIST").read_text())
     check_units(capacitors)
-    log, seconds = simulate(Path(folder), caps_deck(capacitors))
+    log, seconds = simulate(folder, caps_deck(capacitors, drawn_header(folder) if draw else None))
     values = {name: value for name, value in
               re.findall(r"(?m)^@c\.xdac\.(\w+)(?:\.c1)?\[capacitance\]\s*=\s*(\S+)\s*$", log)}
     result = []
@@ -187,9 +213,18 @@ def substrate_tie():
     return min(ties) if ties else None
 
 
-def comparator_deck(bench):
-    """A sign-off deck of benches/ with the run's header and cells, its mismatch left to the header."""
+def block_deck(bench, skip=None):
+    """A sign-off deck of benches/ with the run's header and cells, its mismatch left to the header.
+    skip names the comment line of a control section that is left out, up to the end of the control."""
     title, *rest = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n")
+    if skip is not None:
+        if skip not in rest:
+            sys.exit(f"error: benches/{bench}.sp has no line '{skip}'")
+        start = rest.index(skip)
+        end = next((index for index in range(start, len(rest)) if rest[index].strip().lower() == ".endc"), None)
+        if end is None:
+            sys.exit(f"error: benches/{bench}.sp has no .endc after '{skip}'")
+        rest = rest[:start] + rest[end:]
     lines = [title, f".include {signoff_file('HEADER')}", f".include {signoff_file('NETLIST')}"]
     for line in rest:
         words = line.split()
@@ -204,13 +239,138 @@ def comparator_deck(bench):
     return "\n".join(lines)
 
 
-def comparator_figure(folder, bench, figure):
-    """One figure of the offset or noise bench, run at this corner and sample."""
-    log, seconds = simulate(Path(folder), comparator_deck(bench))
+def printed(log, folder, bench, figure):
     found = re.findall(rf"(?m)^{figure}\s*=\s*(\S+)\s*$", log)
     if len(found) != 1:
         sys.exit(f"error: the {bench} deck printed {len(found)} values of {figure}, in {folder}")
-    return spice_number(found[0], f"{folder}/deck.log, {figure}"), seconds
+    return spice_number(found[0], f"{folder}/deck.log, {figure}")
+
+
+def block_figure(folder, bench, figure):
+    """One figure of the offset or noise bench, run at this corner and sample."""
+    log, seconds = simulate(Path(folder), block_deck(bench))
+    return printed(log, folder, bench, figure), seconds
+
+
+# GATES AND AUTO-ZERO LOOP
+
+def parse_gate_table(text, where="gate_resistance.txt"):
+    """Rows (vin, [r7 .. r0]) of the switches deck's table, whose first line names its columns.
+    Lines that start with '#' are comments."""
+    lines = [(number, line.split()) for number, line in enumerate(text.split("\n"), 1)
+             if line.strip() and not line.lstrip().startswith("#")]
+    if not lines:
+        raise ValueError(f"{where} is empty")
+    names = [name.lower() for name in lines[0][1]]
+    columns = ["level", *(f"r{bit}" for bit in range(7, -1, -1))]
+    for name in columns:
+        if names.count(name) != 1:
+            raise ValueError(f"{where}: the header '{' '.join(lines[0][1])}' names {name} {names.count(name)} times")
+    rows = []
+    for number, words in lines[1:]:
+        if len(words) != len(names):
+            raise ValueError(f"{where} line {number}: {len(words)} values under {len(names)} names")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise ValueError(f"{where} line {number}: '{' '.join(words)}' is not all numbers") from None
+        level, *ohms = (values[names.index(name)] for name in columns)
+        if not all(math.isfinite(value) for value in values):
+            raise ValueError(f"{where} line {number}: '{' '.join(words)}' holds a value that is not finite")
+        if not all(0 < value < 1e12 for value in ohms):
+            raise ValueError(f"{where} line {number}: a gate resistance is not between 0 and 1e12 Ohm")
+        if rows and not level > rows[-1][0]:
+            raise ValueError(f"{where} line {number}: vin {level:g} V does not rise")
+        rows.append((level, ohms))
+    if len(rows) < 2:
+        raise ValueError(f"{where} holds {len(rows)} rows, at least two are needed")
+    return rows
+
+
+def gate_table(folder):
+    """The switches deck at this corner and sample: the gate table and the run's CPU seconds."""
+    # The hold-leakage sweeps take about three quarters of the deck's time, and the model does not
+    # use them, so they are left out.
+    folder = Path(folder)
+    _, seconds = simulate(folder, block_deck("switches", skip="* HOLD LEAKAGE"))
+    try:
+        return parse_gate_table((folder / "gate_resistance.txt").read_text(), folder / "gate_resistance.txt"), seconds
+    except OSError as error:
+        sys.exit(f"error: the switches deck wrote no table: {error}")
+
+
+def restore_errors(folder):
+    """The restore deck at this corner and sample: its errors in volts by name, and the CPU seconds."""
+    if RESTORE_SOURCE not in (ROOT / "benches/restore.sp").read_text():
+        sys.exit("error: benches/restore.sp no longer steps vin as the auto-zero time constant is read from it")
+    log, seconds = simulate(Path(folder), block_deck("restore"))
+    return {name: printed(log, folder, "restore", name) * 1e-3 for name in RESTORE_ERRORS}, seconds
+
+
+def capacitance_matrix(capacitors):
+    """Units and wires between the model's nodes, summed as the model sums them."""
+    index = {name: number for number, name in enumerate(MODEL_NODES)}
+    matrix = [[0.0] * len(MODEL_NODES) for _ in MODEL_NODES]
+    for node1, node2, farad, kind in capacitors:
+        if kind in ("unit", "wire") and node1 != node2:
+            matrix[index[node1]][index[node2]] += farad
+            matrix[index[node2]][index[node1]] += farad
+    return matrix
+
+
+def plate_time_constants(matrix, ohms):
+    """Each main plate's time constant in track, as the model takes it: R_SOURCE charges every
+    plate and each gate its own."""
+    main = [MODEL_NODES.index(bit) for bit in MAIN]
+    loads = [sum(matrix[plate]) - sum(matrix[plate][other] for other in main) for plate in main]
+    return [SOURCE_OHMS * sum(loads) + gate * load for gate, load in zip(ohms, loads)]
+
+
+def restore_error(matrix, taus, az_tau, step=RESTORE_STEP, seconds=RESTORE_DELAY):
+    """Top's distance from the auto-zero level in the model, seconds after the plates set off
+    towards a vin step: sum_j C_j / C_top step az_tau / (az_tau - tau_j) (exp(-t / az_tau) - exp(-t / tau_j))."""
+    top = MODEL_NODES.index("top")
+    total = sum(matrix[top])
+    error = 0.0
+    for bit, tau in zip(MAIN, taus):
+        share = matrix[top][MODEL_NODES.index(bit)] / total
+        if abs(tau - az_tau) < 1e-6 * az_tau:
+            error += share * step * seconds / az_tau * math.exp(-seconds / az_tau)
+        else:
+            error += share * step * az_tau / (az_tau - tau) * (math.exp(-seconds / az_tau) - math.exp(-seconds / tau))
+    return error
+
+
+def az_time_constant(matrix, table, error, level):
+    """The auto-zero time constant for which the model leaves the restore deck's error at the
+    deck's instant after its step to level."""
+    levels = [row[0] for row in table]
+    if not levels[0] <= level <= levels[-1]:
+        raise ValueError(f"the gate table from {levels[0]:g} V to {levels[-1]:g} V does not hold {level:g} V")
+    ohms = [float(np.interp(level, levels, [row[1][bit] for row in table])) for bit in range(len(MAIN))]
+    taus = plate_time_constants(matrix, ohms)
+    low, high = math.log(1e-12), math.log(1e-4)
+    if not restore_error(matrix, taus, math.exp(low)) < error < restore_error(matrix, taus, math.exp(high)):
+        raise ValueError(f"a restore error of {error * 1e3:.4g} mV after the step to {level:g} V gives no "
+                         "auto-zero time constant")
+    for _ in range(100):
+        middle = (low + high) / 2
+        if restore_error(matrix, taus, math.exp(middle)) < error:
+            low = middle
+        else:
+            high = middle
+    return math.exp((low + high) / 2)
+
+
+def attenuation(capacitors):
+    """Top's move for a move of all main plates together, with top and sub floating as in the trials."""
+    matrix = capacitance_matrix(capacitors)
+    top, sub = MODEL_NODES.index("top"), MODEL_NODES.index("sub")
+    main = [MODEL_NODES.index(bit) for bit in MAIN]
+    top_total, sub_total, series = sum(matrix[top]), sum(matrix[sub]), matrix[top][sub]
+    top_main = sum(matrix[top][plate] for plate in main)
+    sub_main = sum(matrix[sub][plate] for plate in main)
+    return (top_main * sub_total + series * sub_main) / (top_total * sub_total - series * series)
 
 
 # PARAMETER FILE
@@ -222,32 +382,39 @@ def environment(name):
     return value
 
 
-def write_parameters(path, comparator=True):
+def write_parameters(path, comparator=True, draw_units=False):
     """Writes the model's parameter file from simulations at this corner and sample, and returns
-    its figures. Without comparator, offset and noise are zero."""
+    its figures. Without comparator, offset and noise are zero. draw_units takes the array's units
+    from the kit's mismatch model with the run's seed even where the header leaves mismatch off."""
     try:
-        return parameters(path, comparator)
+        return parameters(path, comparator, draw_units)
     except ValueError as error:
         sys.exit(f"error: {error}")
 
 
-def parameters(path, comparator):
+def parameters(path, comparator, draw_units):
     folder = Path(environment("DIR")) / "model_params"
     conditions = {"corner": environment("CORNER"), "vdd": environment("VDD"), "vrefp": environment("VREFP"),
                   "vrefn": environment("VREFN"), "temperature": environment("TEMP")}
-    switch = mismatch_switch()
+    switch = 1 if draw_units else mismatch_switch()
     netlist = signoff_file("NETLIST").read_text().lower()
-    missing = [cell for cell in COMPARATOR_CELLS if f".subckt {cell.lower()} " not in netlist]
-    if comparator and missing:
-        sys.exit(f"error: $SIGNOFF_NETLIST lacks {', '.join(missing)}, which the offset and noise decks need")
+    missing = [cell for cell in BLOCK_CELLS if f".subckt {cell.lower()} " not in netlist]
+    if missing:
+        sys.exit(f"error: $SIGNOFF_NETLIST lacks {', '.join(missing)}, which the model's block runs need")
 
-    jobs = [lambda: measured_capacitances(folder / "caps")]
+    # BLOCK RUNS
+    # The longest decks start first.
+    jobs = {"switches": lambda: gate_table(folder / "switches"),
+            "restore": lambda: restore_errors(folder / "restore"),
+            "caps": lambda: measured_capacitances(folder / "caps", draw_units)}
     if comparator:
-        jobs += [lambda: comparator_figure(folder / "offset", "offset", "offset_mv"),
-                 lambda: comparator_figure(folder / "noise", "noise", "noise_mv")]
+        jobs["offset"] = lambda: block_figure(folder / "offset", "offset", "offset_mv")
+        jobs["noise"] = lambda: block_figure(folder / "noise", "noise", "noise_mv")
     with ThreadPoolExecutor(2) as pool:
-        results = list(pool.map(lambda job: job(), jobs))
-    (capacitors, caps_seconds), *comparator_results = results
+        results = dict(zip(jobs, pool.map(lambda job: job(), jobs.values())))
+    capacitors, caps_seconds = results["caps"]
+    table, switches_seconds = results["switches"]
+    errors, restore_seconds = results["restore"]
 
     units = [farad for *_, farad, kind in capacitors if kind == "unit"]
     spread_pct = 100 * statistics.stdev(units) / statistics.mean(units)
@@ -257,16 +424,32 @@ def parameters(path, comparator):
     if not switch and spread_pct > 1e-6:
         sys.exit(f"error: the units spread by {spread_pct:.4f}% without mismatch")
 
-    figures = {"unit_count": len(units), "unit_sigma_pct": spread_pct, "caps_cpu_s": caps_seconds}
+    # AUTO-ZERO TIME CONSTANT
+    # Read from the restore transient rather than from the loop's unity-gain frequency in az_loop.
+    # After a large step the second stage slews and then creeps, so at tt top is still a few tenths
+    # of a millivolt off 400 ns on, where the unity-gain frequency (a 14 ns time constant) would
+    # leave nothing. The time constant is the one with which the model's own step response leaves the
+    # deck's error at the deck's instant, and the slower direction is kept.
+    matrix = capacitance_matrix(capacitors)
+    az_taus = {name: az_time_constant(matrix, table, errors[name], level) for name, level in RESTORE_ERRORS.items()}
+    az_tau = max(az_taus.values())
+
+    figures = {"unit_count": len(units), "unit_sigma_pct": spread_pct, "attenuation": attenuation(capacitors),
+               "az_tau_ns": az_tau * 1e9, "az_tau_up_ns": az_taus["error_up_mv"] * 1e9,
+               "az_tau_down_ns": az_taus["error_down_mv"] * 1e9,
+               "restore_up_mv": errors["error_up_mv"] * 1e3, "restore_down_mv": errors["error_down_mv"] * 1e3,
+               "gate_b7_max_ohm": max(row[1][0] for row in table), "gate_b0_max_ohm": max(row[1][7] for row in table),
+               "caps_cpu_s": caps_seconds, "switches_cpu_s": switches_seconds, "restore_cpu_s": restore_seconds}
     offset = noise = 0.0
     if comparator:
-        (offset_mv, offset_seconds), (noise_mv, noise_seconds) = comparator_results
+        (offset_mv, offset_seconds), (noise_mv, noise_seconds) = results["offset"], results["noise"]
         offset, noise = offset_mv * 1e-3, noise_mv * 1e-3
         figures.update(offset_mv=offset_mv, noise_mv=noise_mv, offset_cpu_s=offset_seconds, noise_cpu_s=noise_seconds)
 
     lines = ["# luzdriftsar model parameters, written by benches/model_params.py"]
     if switch:
-        lines.append(f"# mismatch sample of seed {os.environ.get('SIGNOFF_SEED') or 'unknown'}")
+        seeds = re.findall(r"(?im)^\s*\.option\b.*\bseed\s*=\s*(\d+)", signoff_file("HEADER").read_text())
+        lines.append(f"# mismatch sample of seed {os.environ.get('SIGNOFF_SEED') or (seeds or ['unknown'])[-1]}")
     for key, value in conditions.items():
         lines.append(f"{key} {value}" if key == "corner" else f"{key} {finite(value, key):g}")
     if comparator:
@@ -275,6 +458,10 @@ def parameters(path, comparator):
         lines.append(f"noise {finite(noise, 'noise'):.4e}    # V rms at the top plate, per decision")
     else:
         lines += ["offset 0   # comparator left ideal in this run", "noise 0"]
+    lines.append(f"az_tau {finite(az_tau, 'az_tau'):.4e}   # s, auto-zero loop, from the restore deck")
+    for index, (level, ohms) in enumerate(table):
+        note = "   # one line a vin level: gate resistance of b7 to b0 in ohms, from the switches deck" if not index else ""
+        lines.append(f"gate {finite(level, 'gate vin'):.4f} " + " ".join(f"{finite(one, 'gate'):.6g}" for one in ohms) + note)
 
     tie = substrate_tie()
     on_substrate = sum(farad for node1, node2, farad, _ in capacitors if "substrate" in (node1, node2))
@@ -303,14 +490,22 @@ def main():
     parser = argparse.ArgumentParser(description="Write the converter model's parameter file from block simulations.")
     parser.add_argument("output")
     parser.add_argument("--no-comparator", action="store_true", help="ideal comparator: offset and noise 0")
+    parser.add_argument("--draw-units", action="store_true", help="the array's units from the kit's mismatch model")
     arguments = parser.parse_args()
-    figures = write_parameters(arguments.output, comparator=not arguments.no_comparator)
+    figures = write_parameters(arguments.output, comparator=not arguments.no_comparator, draw_units=arguments.draw_units)
+    print_figures(figures)
+
+
+def print_figures(figures):
+    """The parameter run's figures, as 'name = value' lines."""
     print(f"unit_count = {figures['unit_count']}")
     print(f"unit_sigma_pct = {figures['unit_sigma_pct']:.4f}")
-    for name in ("offset_mv", "noise_mv"):
+    print(f"attenuation = {figures['attenuation']:.6f}")
+    for name in ("offset_mv", "noise_mv", "restore_up_mv", "restore_down_mv", "az_tau_up_ns", "az_tau_down_ns",
+                 "az_tau_ns", "gate_b7_max_ohm", "gate_b0_max_ohm"):
         if name in figures:
             print(f"{name} = {figures[name]:.5g}")
-    for name in ("caps_cpu_s", "offset_cpu_s", "noise_cpu_s"):
+    for name in ("caps_cpu_s", "switches_cpu_s", "restore_cpu_s", "offset_cpu_s", "noise_cpu_s"):
         if name in figures:
             print(f"{name} = {figures[name]:.2f}")
 

@@ -24,8 +24,11 @@ def main():
     lsb = (vrefp - vrefn) / 1020
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
 
+    # A row without samples gets a header with the kit's mismatch off, which would leave the array
+    # on nominal units, so the units are drawn with the run's seed all the same. The comparator's
+    # offset and noise decks keep the header's setting.
     parameters = folder / "model.params"
-    figures = write_parameters(parameters)
+    figures = write_parameters(parameters, draw_units=True)
 
     # Peaks half an LSB inside the first and the last code, so that both are hit
     middle = vrefn + 512 * lsb
@@ -34,8 +37,10 @@ def main():
     _, codes = run_model(folder / "model", parameters, sine=(middle, amplitude, frequency, COUNT), noise=True, seed=seed)
     (folder / "codes.txt").write_text((folder / "model" / "codes.txt").read_text())
 
+    print(f"unit_sigma_pct = {figures['unit_sigma_pct']:.4f}")
     print(f"offset_mv = {figures['offset_mv']:.4f}")
     print(f"noise_mv = {figures['noise_mv']:.4f}")
+    print(f"az_tau_ns = {figures['az_tau_ns']:.3f}")
     print(f"frequency_khz = {frequency / 1e3:.3f}")
     print(f"codes_hit = {len(set(codes.tolist()))}")
     print(f"sndr_db = {sndr_db(codes, CYCLES):.3f}")

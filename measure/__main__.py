@@ -1,8 +1,8 @@
 import argparse
 import sys
 
-from .codes import read_codes
-from .linearity import dnl_from_histogram, endpoint_error_lsb
+from .codes import read_codes, read_transitions
+from .linearity import dnl_from_histogram, dnl_from_transitions, endpoint_error_lsb
 from .spectrum import largest_bin, sndr_db
 
 
@@ -25,8 +25,16 @@ def main(argv=None):
     dnl.add_argument("--first", type=int, default=None)
     dnl.add_argument("--last", type=int, default=None)
 
+    transitions = commands.add_parser("transitions", help="DNL and missing codes from a transition file")
+    transitions.add_argument("file")
+
     arguments = parser.parse_args(argv)
     try:
+        if arguments.command == "transitions":
+            _, worst, missing = dnl_from_transitions(*read_transitions(arguments.file))
+            print(f"dnl_lsb = {worst:.4f}")
+            print(f"missing_codes = {len(missing)}")
+            return 0
         vin, codes = read_codes(arguments.file)
         if arguments.command == "endpoint":
             print(f"error_lsb = {endpoint_error_lsb(vin, codes, arguments.vrefn, arguments.lsb):.4f}")

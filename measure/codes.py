@@ -55,3 +55,54 @@ def read_codes(path):
     if len(code) != count:
         raise ValueError(f"{path}: header gives {count} conversions but the file holds {len(code)} (truncated?)")
     return np.array(vin, dtype=float), np.array(code, dtype=int)
+
+
+def read_transitions(path):
+    """Return (code, level) arrays from a transition file.
+
+    A transition file holds one transition a line as "CODE LEVEL", the level
+    in volts at which the output reaches CODE from below, for consecutive
+    rising codes, comment lines that start with '#', and one header line
+    "# count N".
+    """
+    count = None
+    level = []
+    code = []
+    with open(path, encoding="utf-8") as handle:
+        for number, raw in enumerate(handle, start=1):
+            line = raw.strip()
+            if not line:
+                continue
+            if line.startswith("#"):
+                match = _COUNT.match(line)
+                if match:
+                    if count is not None:
+                        raise ValueError(f"{path}:{number}: second '# count' header")
+                    try:
+                        count = int(match.group(1))
+                    except ValueError:
+                        raise ValueError(f"{path}:{number}: count is not an integer: {line!r}") from None
+                continue
+
+            fields = line.split()
+            if len(fields) != 2:
+                raise ValueError(f"{path}:{number}: expected 'CODE LEVEL', got {line!r}")
+            try:
+                value = int(fields[0])
+                volts = float(fields[1])
+            except ValueError:
+                raise ValueError(f"{path}:{number}: expected 'CODE LEVEL', got {line!r}") from None
+            if not math.isfinite(volts):
+                raise ValueError(f"{path}:{number}: LEVEL is not finite: {line!r}")
+            if not 1 <= value <= CODE_MAX:
+                raise ValueError(f"{path}:{number}: code {value} outside 1..{CODE_MAX}")
+            if code and value != code[-1] + 1:
+                raise ValueError(f"{path}:{number}: code {value} does not follow {code[-1]}")
+            code.append(value)
+            level.append(volts)
+
+    if count is None:
+        raise ValueError(f"{path}: no '# count N' header")
+    if len(code) != count:
+        raise ValueError(f"{path}: header gives {count} transitions but the file holds {len(code)} (truncated?)")
+    return np.array(code, dtype=int), np.array(level, dtype=float)

@@ -93,3 +93,33 @@ def dnl_from_histogram(codes, kind="ramp", first=None, last=None):
     dnl = widths / mean - 1
     missing = [first + int(index) for index in np.flatnonzero(hits[first:last + 1] == 0)]
     return dnl, _largest_magnitude(dnl), missing
+
+
+def dnl_from_transitions(codes, levels):
+    """DNL in LSB from the transition levels of consecutive codes.
+
+    levels[i] is where the output reaches codes[i] from below, so code
+    codes[i] is levels[i + 1] - levels[i] wide. Each width is taken against
+    the mean width of those codes, as the ramp histogram takes it. Returns the
+    DNL of codes[0] to codes[-1] - 1, the largest |DNL| and the list of those
+    codes that are no wider than nothing, whose transitions coincide or cross.
+    """
+    codes = np.asarray(codes)
+    levels = np.asarray(levels, dtype=float)
+    if codes.ndim != 1 or codes.shape != levels.shape:
+        raise ValueError("codes and levels must be one-dimensional and of equal length")
+    if codes.size < 3:
+        raise ValueError(f"{codes.size} transitions are too few for a DNL")
+    if not np.issubdtype(codes.dtype, np.integer) or np.any(np.diff(codes) != 1):
+        raise ValueError("codes must be consecutive rising integers")
+    if not np.all(np.isfinite(levels)):
+        raise ValueError("levels hold a value that is not finite")
+
+    widths = np.diff(levels)
+    mean = (levels[-1] - levels[0]) / widths.size
+    if mean <= 0:
+        raise ValueError(f"the last transition lies at or below the first, at {levels[-1]:g}")
+
+    dnl = widths / mean - 1
+    missing = [int(code) for code in codes[:-1][widths <= 0]]
+    return dnl, _largest_magnitude(dnl), missing

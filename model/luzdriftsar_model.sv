@@ -3,7 +3,6 @@
 
 module luzdriftsar_model #(
     parameter real R_SOURCE    = 2000.0,  // read buffer of the analog memory
-    parameter real R_SWITCH    = 250.0,   // bottom-plate transmission gates of the main array, estimate
     parameter real AZ_LEVEL    = 0.82,    // auto-zero level of top and cref; it drops out of every decision
     parameter real RESET_DELAY = 100.0    // header: pd fall to rst fall, 74 to 93 ns over the corners
 ) (
@@ -33,12 +32,20 @@ module luzdriftsar_model #(
 
     real vrefp, vrefn, supply;
     real offset, noise;
-    real tau;                 // bottom plates of the main array tracking vin
+    real az_tau;              // auto-zero loop pulling top back to AZ_LEVEL, seconds
+    real gate_level [$];      // vin of each row of the gate table
+    real gate_ohms [$];       // eight a row, b7 first
     bit  noise_on = 1'b1;
     int  seed = 1;
-    real plate_sample;        // main bottom plates while they track
-    real tracked_at;          // time of the last tracking step
+    real plate [0:7];         // main bottom plates, b7 first, while they track
+    real plate_load [0:7];    // each plate's capacitance to all but the other main plates
+    real plate_tau [0:7];     // each plate's time constant at vin_held
+    real plate_ratio [0:7];   // plate_tau / (plate_tau - az_tau)
+    real tau_level;           // vin at which plate_tau was taken
+    bit  tau_valid = 1'b0;
+    real advanced_at;         // time of the last integration step
     real vin_held;            // vin since then, so that tracking integrates a piecewise-constant input
+    real residue;             // top against AZ_LEVEL at the last decision
     bit  ready = 1'b0;        // parameters read
 
     // LOGIC
@@ -107,8 +114,8 @@ module luzdriftsar_model #(
     task automatic read_parameters(input string path);
         int         file, fields, first, second, line_number;
         string      line, key, name1, name2, rest;
-        real        value;
-        bit         seen_vrefp, seen_vrefn, seen_vdd, seen_offset, seen_noise;
+        real        value, r7, r6, r5, r4, r3, r2, r1, r0;
+        bit         seen_vrefp, seen_vrefn, seen_vdd, seen_offset, seen_noise, seen_az_tau;
 
         for (int i = 0; i < NODES; i++)
             for (int j = 0; j < NODES; j++)
@@ -118,6 +125,9 @@ module luzdriftsar_model #(
         seen_vdd = 0;
         seen_offset = 0;
         seen_noise = 0;
+        seen_az_tau = 0;
+        gate_level.delete();
+        gate_ohms.delete();
         line_number = 0;
 
         file = $fopen(path, "r");
@@ -140,6 +150,28 @@ module luzdriftsar_model #(
                 capacitance[second][first] += value;
                 if (key == "unit")
                     unit_count++;
+            end else if (key == "gate") begin
+                fields = $sscanf(line, "%s %g %g %g %g %g %g %g %g %g %s", key, value, r7, r6, r5, r4, r3, r2, r1, r0, rest);
+                if (fields < 10 || rest.substr(0, 0) != "#" || !(value > -10.0 && value < 10.0)
+                    || (gate_level.size() > 0 && !(value > gate_level[gate_level.size() - 1])))
+                    $fatal(1, "luzdriftsar_model: %s line %0d is not 'gate VIN R7 R6 R5 R4 R3 R2 R1 R0' with vin rising: %s",
+                           path, line_number, line);
+                gate_level.push_back(value);
+                for (int i = 0; i < 8; i++) begin
+                    case (i)
+                        0: value = r7;
+                        1: value = r6;
+                        2: value = r5;
+                        3: value = r4;
+                        4: value = r3;
+                        5: value = r2;
+                        6: value = r1;
+                        default: value = r0;
+                    endcase
+                    if (!(value > 0.0 && value < 1e12))
+                        $fatal(1, "luzdriftsar_model: %s line %0d gives a gate resistance of %g Ohm: %s", path, line_number, value, line);
+                    gate_ohms.push_back(value);
+                end
             end else begin
                 fields = $sscanf(line, "%s %g %s", key, value, rest);
                 if (key == "corner")
@@ -161,6 +193,9 @@ module luzdriftsar_model #(
                 end else if (key == "noise") begin
                     noise = value;
                     seen_noise = 1;
+                end else if (key == "az_tau") begin
+                    az_tau = value;
+                    seen_az_tau = 1;
                 end else if (key != "temperature") begin
                     $fatal(1, "luzdriftsar_model: %s line %0d has an unknown name: %s", path, line_number, line);
                 end
@@ -168,10 +203,14 @@ module luzdriftsar_model #(
         end
         $fclose(file);
 
-        if (!(seen_vrefp && seen_vrefn && seen_vdd && seen_offset && seen_noise))
-            $fatal(1, "luzdriftsar_model: %s lacks one of vrefp, vrefn, vdd, offset, noise", path);
+        if (!(seen_vrefp && seen_vrefn && seen_vdd && seen_offset && seen_noise && seen_az_tau))
+            $fatal(1, "luzdriftsar_model: %s lacks one of vrefp, vrefn, vdd, offset, noise, az_tau", path);
         if (!(vrefp > vrefn && supply > vrefp) || noise < 0.0)
             $fatal(1, "luzdriftsar_model: %s gives vdd %g, vrefp %g, vrefn %g, noise %g", path, supply, vrefp, vrefn, noise);
+        if (!(az_tau > 0.0 && az_tau < 1e-3))
+            $fatal(1, "luzdriftsar_model: %s gives az_tau %g s", path, az_tau);
+        if (gate_level.size() < 2)
+            $fatal(1, "luzdriftsar_model: %s gives %0d gate rows, at least two are needed", path, gate_level.size());
         for (int bit_node = B7; bit_node <= B0; bit_node++)
             if (capacitance[TOP][bit_node] <= 0.0)
                 $fatal(1, "luzdriftsar_model: %s gives no capacitance from top to bit %0d", path, B0 - bit_node);
@@ -189,9 +228,11 @@ module luzdriftsar_model #(
     real series, determinant;
 
     // The sum is written out, because Icarus takes twice as long over a loop
-    `define DRIVEN_SUM(row) (row[2] * voltage[2] + row[3] * voltage[3] + row[4] * voltage[4] + row[5] * voltage[5] \
-        + row[6] * voltage[6] + row[7] * voltage[7] + row[8] * voltage[8] + row[9] * voltage[9] + row[10] * voltage[10] \
-        + row[11] * voltage[11] + row[12] * voltage[12] + row[13] * voltage[13] + row[14] * voltage[14])
+    `define MAIN_SUM(row) (row[2] * voltage[2] + row[3] * voltage[3] + row[4] * voltage[4] + row[5] * voltage[5] \
+        + row[6] * voltage[6] + row[7] * voltage[7] + row[8] * voltage[8] + row[9] * voltage[9])
+    `define OTHER_SUM(row) (row[10] * voltage[10] + row[11] * voltage[11] + row[12] * voltage[12] + row[13] * voltage[13] \
+        + row[14] * voltage[14])
+    `define DRIVEN_SUM(row) (`MAIN_SUM(row) + `OTHER_SUM(row))
 
     task solve_charges();
         top_driven = `DRIVEN_SUM(top_coupling);
@@ -215,39 +256,108 @@ module luzdriftsar_model #(
     endtask
 
     // SWITCHES
-    // The main bottom plates follow vin through R_SOURCE and their gates in track, and sit on a
-    // reference by their trial bit otherwise. The sub-DAC plates and sub rest on vrefn in track.
-    // rst clamps every plate, top and sub to vrefn. The switches take the logic's outputs as they
-    // were at the last step, so that each step first settles the old state up to now.
+    // The main bottom plates follow vin in track and sit on a reference by their trial bit
+    // otherwise. The sub-DAC plates and sub rest on vrefn in track. rst clamps every plate, top and
+    // sub to vrefn. The switches take the logic's outputs as they were at the last step, so that
+    // each step first settles the old state up to now.
     bit       switch_track, switch_az, switch_rst;
     bit [9:0] switch_trial;
 
-    task follow_vin();
-        if (switch_track && !switch_rst)
-            plate_sample += (vin_held - plate_sample) * (1.0 - $exp(-($realtime - tracked_at) * 1e-9 / tau));
-        tracked_at = $realtime;
+    // GATE TABLE
+    // Each plate's time constant is the Elmore delay of the RC tree behind it: R_SOURCE charges
+    // every main plate, and the plate's own gate charges that plate alone. It is taken at every row
+    // of the switches deck's table and interpolated at the held vin. The row is found by walking
+    // from the last one, because vin moves little between two steps.
+    localparam int ROWS = 1024;
+    real row_level [0:ROWS-1];
+    real row_tau [0:8*ROWS-1];   // eight a row, b7 first
+    int  rows, row = 0;
+    real source_load;            // all main plates together
+    real share;
+
+    // Written out for each plate, as the driven sums are. A plate as fast as the loop is moved by a
+    // millionth, so that the closed form of the track phase stays finite.
+    `define TAKE_PLATE(i) \
+        plate_tau[i] = row_tau[8 * row + i] + share * (row_tau[8 * row + 8 + i] - row_tau[8 * row + i]); \
+        if ((plate_tau[i] > az_tau ? plate_tau[i] - az_tau : az_tau - plate_tau[i]) < 1e-6 * az_tau) \
+            plate_tau[i] = az_tau * (1.0 + 1e-6); \
+        plate_ratio[i] = plate_tau[i] / (plate_tau[i] - az_tau);
+
+    task take_plate_constants();
+        if (!(vin_held >= row_level[0] && vin_held <= row_level[rows - 1]))
+            $fatal(1, "luzdriftsar_model: vin %g V lies outside the gate table, %g V to %g V", vin_held, row_level[0],
+                   row_level[rows - 1]);
+        while (row > 0 && vin_held < row_level[row])
+            row--;
+        while (row < rows - 2 && vin_held > row_level[row + 1])
+            row++;
+        share = (vin_held - row_level[row]) / (row_level[row + 1] - row_level[row]);
+        `TAKE_PLATE(0) `TAKE_PLATE(1) `TAKE_PLATE(2) `TAKE_PLATE(3)
+        `TAKE_PLATE(4) `TAKE_PLATE(5) `TAKE_PLATE(6) `TAKE_PLATE(7)
+        tau_level = vin_held;
+        tau_valid = 1'b1;
     endtask
 
-    int bit_node;
+    // TRACK PHASE
+    // Each tracking plate relaxes towards the held vin, D_j exp(-t / tau_j) away from it. In
+    // auto-zero the loop pulls the charge Q of top towards the charge that puts top on AZ_LEVEL,
+    // which the moving plates shift:
+    //   dQ/dt = (Q_target(t) - Q) / az_tau,   Q_target(t) = Q_final - sum_j C_j D_j exp(-t / tau_j)
+    // Over a step of constant vin this integrates in closed form,
+    //   Q(t) = Q_final + (Q(0) - Q_final) exp(-t / az_tau)
+    //          - sum_j C_j D_j tau_j / (tau_j - az_tau) (exp(-t / tau_j) - exp(-t / az_tau)),
+    // so top keeps what it has not restored when az falls, and the next conversion sees it.
+    real step_seconds, top_decay, plate_decay, distance, pushed, top_target;
+    real top_main;   // top's coupling to all main plates
+
+    `define TRACK_PLATE(i) \
+        distance = plate[i] - vin_held; \
+        plate_decay = $exp(-step_seconds / plate_tau[i]); \
+        plate[i] = vin_held + distance * plate_decay; \
+        voltage[B7 + i] = plate[i]; \
+        pushed += top_coupling[B7 + i] * distance * plate_ratio[i] * (plate_decay - top_decay);
+
+    task advance();
+        step_seconds = ($realtime - advanced_at) * 1e-9;
+        advanced_at = $realtime;
+        if (step_seconds <= 0.0 || switch_rst || !(switch_track || switch_az))
+            return;
+        if (switch_track && !(tau_valid && tau_level == vin_held))
+            take_plate_constants();
+
+        top_decay = $exp(-step_seconds / az_tau);
+        pushed = 0.0;
+        if (switch_track) begin
+            `TRACK_PLATE(0) `TRACK_PLATE(1) `TRACK_PLATE(2) `TRACK_PLATE(3)
+            `TRACK_PLATE(4) `TRACK_PLATE(5) `TRACK_PLATE(6) `TRACK_PLATE(7)
+        end
+        // the target has the tracking plates on vin_held, where they end
+        if (switch_az) begin
+            top_target = node_total[TOP] * AZ_LEVEL - capacitance[TOP][SUB] * voltage[SUB] - `OTHER_SUM(top_coupling)
+                - (switch_track ? top_main * vin_held : `MAIN_SUM(top_coupling));
+            top_charge = top_target + (top_charge - top_target) * top_decay - pushed;
+        end
+        solve_charges();
+    endtask
 
     task apply_switches();
-        for (bit_node = B7; bit_node <= B0; bit_node++)
+        for (int i = 0; i < 8; i++) begin
             if (switch_rst)
-                voltage[bit_node] = vrefn;
-            else if (switch_track)
-                voltage[bit_node] = plate_sample;
-            else
-                voltage[bit_node] = switch_trial[9 - (bit_node - B7)] ? vrefp : vrefn;
+                plate[i] = vrefn;
+            else if (!switch_track)
+                plate[i] = switch_trial[9 - i] ? vrefp : vrefn;
+            voltage[B7 + i] = plate[i];
+        end
         voltage[S1] = (switch_track || switch_rst || !switch_trial[1]) ? vrefn : vrefp;
         voltage[S0] = (switch_track || switch_rst || !switch_trial[0]) ? vrefn : vrefp;
         voltage[ST] = vrefn;
         voltage[VSS] = 0.0;
         voltage[SUBSTRATE] = 0.0;
 
-        top_forced = switch_az || switch_rst;
+        top_forced = switch_rst;
         sub_forced = switch_track || switch_rst;
         if (top_forced)
-            voltage[TOP] = switch_rst ? vrefn : AZ_LEVEL;
+            voltage[TOP] = vrefn;
         if (sub_forced)
             voltage[SUB] = vrefn;
 
@@ -257,10 +367,7 @@ module luzdriftsar_model #(
     task update();
         if (!ready)
             return;
-        // plates that tracked up to now move the charges of the forced nodes
-        follow_vin();
-        if (switch_track)
-            apply_switches();
+        advance();
 
         // unknown logic outputs, as before the first reset, leave the switches where they are
         if (^{track, az, rst, trial} !== 1'bx) begin
@@ -280,7 +387,8 @@ module luzdriftsar_model #(
     endfunction
 
     always @(posedge latch) begin
-        decision <= (voltage[TOP] - AZ_LEVEL) < offset + (noise_on ? noise * gaussian() : 0.0);
+        residue = voltage[TOP] - AZ_LEVEL;
+        decision <= residue < offset + (noise_on ? noise * gaussian() : 0.0);
     end
 
     always @(track or az or trial or rst)
@@ -288,13 +396,12 @@ module luzdriftsar_model #(
 
     always @(vin) begin
         if (ready)
-            follow_vin();
+            advance();
         vin_held = vin;
     end
 
     // START
     string path;
-    real   main_total;
 
     initial begin
         if (!$value$plusargs("parameters=%s", path))
@@ -314,28 +421,49 @@ module luzdriftsar_model #(
             top_coupling[j] = capacitance[TOP][j];
             sub_coupling[j] = capacitance[SUB][j];
         end
-        main_total = 0.0;
-        for (int bit_node = B7; bit_node <= B0; bit_node++)
-            main_total += capacitance[TOP][bit_node];
-        tau = (R_SOURCE + R_SWITCH) * main_total;
+        // coupling between two main plates carries no current while both follow vin
+        source_load = 0.0;
+        for (int i = 0; i < 8; i++) begin
+            plate_load[i] = node_total[B7 + i];
+            for (int other = B7; other <= B0; other++)
+                plate_load[i] -= capacitance[B7 + i][other];
+            source_load += plate_load[i];
+        end
+        top_main = 0.0;
+        for (int i = B7; i <= B0; i++)
+            top_main += top_coupling[i];
+        rows = gate_level.size();
+        if (rows > ROWS)
+            $fatal(1, "luzdriftsar_model: %s has %0d gate rows, at most %0d are read", path, rows, ROWS);
+        for (int r = 0; r < rows; r++) begin
+            row_level[r] = gate_level[r];
+            for (int i = 0; i < 8; i++)
+                row_tau[8 * r + i] = R_SOURCE * source_load + gate_ohms[8 * r + i] * plate_load[i];
+        end
 
         for (int i = 0; i < NODES; i++)
             voltage[i] = 0.0;
+        for (int i = 0; i < 8; i++)
+            plate[i] = vrefn;
         top_charge = 0.0;
         sub_charge = 0.0;
-        plate_sample = vrefn;
+        residue = 0.0;
         vin_held = vin;
-        tracked_at = $realtime;
+        advanced_at = $realtime;
         switch_track = 1'b0;
         switch_az = 1'b0;
         switch_rst = 1'b1;
         switch_trial = 10'd0;
         ready = 1'b1;
         update();
-        $display("luzdriftsar_model: %0d units, offset %g V, noise %g V rms%0s", unit_count, offset, noise,
-                 noise_on ? "" : " (off)");
+        $display("luzdriftsar_model: %0d units, offset %g V, noise %g V rms%0s, az_tau %g s, %0d gate rows", unit_count,
+                 offset, noise, noise_on ? "" : " (off)", az_tau, gate_level.size());
     end
 
 `undef DRIVEN_SUM
+`undef MAIN_SUM
+`undef OTHER_SUM
+`undef TAKE_PLATE
+`undef TRACK_PLATE
 
 endmodule

@@ -29,13 +29,14 @@ module model_bench;
         forever #(PERIOD / 2.0) clk = ~clk;
 
     // STIMULUS
-    string levels_path, codes_path;
+    string levels_path, codes_path, residues_path;
     real   levels [$];
     int    count;
     bit    sine;
     real   middle, amplitude, frequency;
     real   sampled;       // vin as az falls, the sampling instant
     int    codes_file;
+    int    residues_file = 0;   // top against the auto-zero level at the last decision, if asked for
 
     task automatic read_levels(input string path);
         int    file, fields, line_number;
@@ -89,6 +90,12 @@ module model_bench;
         if (codes_file == 0)
             $fatal(1, "model_bench: cannot write %s", codes_path);
         $fdisplay(codes_file, "# count %0d", count);
+        if ($value$plusargs("residues=%s", residues_path)) begin
+            residues_file = $fopen(residues_path, "w");
+            if (residues_file == 0)
+                $fatal(1, "model_bench: cannot write %s", residues_path);
+            $fdisplay(residues_file, "# count %0d", count);
+        end
 
         #(RELEASE) pd = 1'b0;
         #(START - RELEASE) start = 1'b1;
@@ -108,9 +115,13 @@ module model_bench;
         if (done === 1'b1) begin
             #1;
             $fdisplay(codes_file, "%.9f %0d", sampled, code);
+            if (residues_file != 0)
+                $fdisplay(residues_file, "%.9e", dut.residue);
             converted++;
             if (converted == count) begin
                 $fclose(codes_file);
+                if (residues_file != 0)
+                    $fclose(residues_file);
                 $display("conversions = %0d", converted);
                 $finish;
             end

@@ -5,7 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import dnl_from_histogram, endpoint_error_lsb, endpoint_gain_error_pct, read_codes, sndr_db
+from measure import (dnl_from_histogram, dnl_from_transitions, endpoint_error_lsb, endpoint_gain_error_pct, read_codes,
+                     read_transitions, sndr_db)
 from measure.spectrum import largest_bin
 
 CASES = Path(__file__).parent / "cases" / "measure"
@@ -199,6 +200,108 @@ def test_dnl_cli_on_missing_code_file():
     result = run_cli("dnl", str(CASES / "ramp_missing_100.txt"))
     assert result.returncode == 0, result.stderr
     assert result.stdout.split("\n")[:2] == ["dnl_lsb = 1.0000", "missing_codes = 1"]
+
+
+# DNL FROM TRANSITIONS
+
+def transitions_of(widths):
+    # transitions into codes 1, 2, ... for the given code widths in LSB, code 1 first
+    levels = VREFN + LSB * (1 + np.concatenate(([0.0], np.cumsum(widths))))
+    return np.arange(1, len(widths) + 2), levels
+
+
+def test_transitions_ideal_dnl_is_zero():
+    dnl, worst, missing = dnl_from_transitions(*transitions_of(np.ones(63)))
+    assert len(dnl) == 63 and missing == []
+    assert worst == pytest.approx(0, abs=1e-9)
+
+
+def test_transitions_wide_code_known_value():
+    widths = np.ones(63)
+    widths[20 - 1] = 1.25
+    dnl, worst, missing = dnl_from_transitions(*transitions_of(widths))
+    mean = 63.25 / 63
+    assert dnl[20 - 1] == pytest.approx(1.25 / mean - 1)
+    assert dnl[30 - 1] == pytest.approx(1 / mean - 1)
+    assert worst == pytest.approx(1.25 / mean - 1) and missing == []
+
+
+def test_transitions_flag_missing_code():
+    widths = np.ones(63)
+    widths[30 - 1] = 0
+    widths[31 - 1] = 2
+    dnl, worst, missing = dnl_from_transitions(*transitions_of(widths))
+    assert missing == [30]
+    assert dnl[30 - 1] == pytest.approx(-1) and dnl[31 - 1] == pytest.approx(1)
+    assert worst == pytest.approx(1)
+
+
+def test_transitions_flag_crossed_transitions_as_missing():
+    widths = np.ones(63)
+    widths[12 - 1] = -0.1
+    widths[13 - 1] = 2.1
+    _, _, missing = dnl_from_transitions(*transitions_of(widths))
+    assert missing == [12]
+
+
+@pytest.mark.parametrize("deviations, worst", [
+    ((0.5, 0.25), 0.5), ((0.25, 0.5), 0.5),
+    ((0.4, -0.85), 0.85), ((-0.85, 0.4), 0.85),
+    ((0.85, -0.4), 0.85), ((-0.4, 0.85), 0.85),
+])
+def test_transitions_pick_largest_magnitude(deviations, worst):
+    # Six other codes take up the difference, so the mean width stays at one LSB.
+    widths = np.ones(63)
+    widths[10 - 1] += deviations[0]
+    widths[20 - 1] += deviations[1]
+    widths[40 - 1:46 - 1] -= sum(deviations) / 6
+    dnl, largest, _ = dnl_from_transitions(*transitions_of(widths))
+    assert dnl[10 - 1] == pytest.approx(deviations[0])
+    assert dnl[20 - 1] == pytest.approx(deviations[1])
+    assert largest == pytest.approx(worst)
+
+
+@pytest.mark.parametrize("codes, levels, message", [
+    (np.arange(1, 5), level(np.arange(1, 4)), "equal length"),
+    (np.arange(1, 3), level(np.arange(1, 3)), "too few"),
+    (np.array([1, 2, 4, 5]), level([1, 2, 3, 4]), "consecutive"),
+    (np.arange(1, 5), level([1, 2, np.nan, 4]), "not finite"),
+    (np.arange(1, 5), level([4, 3, 2, 1]), "at or below the first"),
+])
+def test_transitions_reject_bad_input(codes, levels, message):
+    with pytest.raises(ValueError, match=message):
+        dnl_from_transitions(codes, levels)
+
+
+def test_read_transitions_good_file():
+    codes, levels = read_transitions(CASES / "transitions_missing_5.txt")
+    assert codes.tolist() == list(range(1, 9))
+    assert levels[4] == levels[5] == pytest.approx(0.404901961)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("transitions_truncated.txt", "header gives 8 transitions but the file holds 5"),
+    ("transitions_garbled.txt", ":6: expected 'CODE LEVEL'"),
+    ("transitions_skipped_code.txt", ":5: code 4 does not follow 2"),
+    ("no_header.txt", "expected 'CODE LEVEL'"),
+    ("bow_3lsb.txt", ":3: expected 'CODE LEVEL'"),
+])
+def test_read_transitions_rejects_bad_file(name, message):
+    with pytest.raises(ValueError, match=message):
+        read_transitions(CASES / name)
+
+
+def test_transitions_cli_on_missing_code_file():
+    result = run_cli("transitions", str(CASES / "transitions_missing_5.txt"))
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.split("\n")[:2] == ["dnl_lsb = 1.0000", "missing_codes = 1"]
+
+
+@pytest.mark.parametrize("name", ["transitions_truncated.txt", "transitions_garbled.txt"])
+def test_transitions_cli_exits_nonzero_on_bad_file(name):
+    result = run_cli("transitions", str(CASES / name))
+    assert result.returncode != 0 and result.stdout == ""
+    assert "error:" in result.stderr
 
 
 # SNDR

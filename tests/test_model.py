@@ -3,6 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from benches.levels import sampled_lsb
+from benches.model_params import attenuation
 from benches.model_run import run_model
 from measure import dnl_from_histogram
 from model.ideal_parameters import write
@@ -46,6 +48,56 @@ def test_one_larger_or_smaller_unit_moves_dnl_at_its_bit(tmp_path, factor):
     assert changed - ideal == pytest.approx(4 * (factor - 1) * 23 / 24, abs=0.04)
 
 
+# TRACK PHASE
+# Code centre 900 after a conversion of a low or a high level. A plate that cannot follow vin
+# in track keeps part of its last trial's reference, and a loop that cannot restore top keeps
+# part of the charge that the plates pushed onto it, so the code depends on the level before it.
+
+def code_after(folder, previous, **options):
+    folder.mkdir()
+    write(folder / "array.params", **options)
+    _, codes = run_model(folder / "run", folder / "array.params", levels=centre([previous, 900]))
+    return codes[1]
+
+
+@pytest.mark.parametrize("options, memory", [
+    ({}, False),
+    ({"gate_ohms": 2000.0, "az_tau": 50e-9}, False),
+    ({"gate_ohms": 1e6}, True),
+    ({"gate_ohms": [1e6, 250, 250, 250, 250, 250, 250, 250]}, True),
+    ({"gate_ohms": [250, 250, 250, 250, 250, 250, 250, 1e6]}, False),
+    ({"az_tau": 1e-6}, True),
+])
+def test_previous_level_shows_only_in_a_slow_track_phase(tmp_path, options, memory):
+    # b7's 128 units behind 1 MOhm take 2.5 us, and b0's one unit 20 ns, against 560 ns of track
+    after_low = code_after(tmp_path / "low", 100, **options)
+    after_high = code_after(tmp_path / "high", 1000, **options)
+    if memory:
+        assert abs(after_high - after_low) > 10
+    else:
+        assert after_low == after_high == 900
+
+
+def test_residue_gives_the_sampled_level(tmp_path):
+    # The last trial's DAC value less the residue over the attenuation is the level. Bits 1 and 0
+    # weigh g = 4 Cs / (4 Cs + Cser) of their nominal value in the split array, with Cser the
+    # terminating unit in series with the rest of top, so the sampled value comes out high by
+    # (1 - g) times the sub-DAC's part of the trial.
+    write(tmp_path / "ideal.params")
+    capacitors = [(words[1], words[2], float(words[3]), "unit")
+                  for words in (line.split() for line in (tmp_path / "ideal.params").read_text().split("\n"))
+                  if words and words[0] == "unit"]
+    gain = attenuation(capacitors)
+    assert gain == pytest.approx(255 * 65 / (256 * 65 - 1))
+    targets = np.array([0, 1, 300, 511, 512, 1022, 1023])
+    levels = centre(targets) + np.array([0.3, -0.2, 0.45, -0.45, 0.1, 0.0, -0.3]) * LSB
+    _, codes, residues = run_model(tmp_path / "run", tmp_path / "ideal.params", levels=levels, residues=True)
+    assert np.array_equal(codes, targets)
+    loading = 1 - 64 / (64 + 255 / 256)
+    expected = (levels - VREFN) / LSB + loading * ((codes & 3) | 1)
+    assert sampled_lsb(codes, residues, gain, LSB) == pytest.approx(expected, abs=1e-3)
+
+
 # BAD PARAMETER FILES
 # Each case spoils one line of the ideal file, so the model fails on that line alone.
 
@@ -64,6 +116,15 @@ def spoiled(folder, old, new):
     ("unit top b7 1.98", "unit top b7 x1.98", "is not 'KIND NODE NODE FARAD'"),
     ("unit sub top", "# unit sub top", "no terminating unit"),
     ("vrefn 0.4", "vrefn 1.6", "gives vdd"),
+    ("az_tau 1.0000e-09\n", "", "lacks one of"),
+    ("az_tau 1.0000e-09", "az_tau 1ns", "line 8 is not 'NAME NUMBER'"),
+    ("az_tau 1.0000e-09", "az_tau -1e-09", "gives az_tau"),
+    ("gate 1.8 250", "gate 1.8 25x0", "line 10 is not 'gate VIN R7 R6 R5 R4 R3 R2 R1 R0'"),
+    ("gate 1.8 250 250 250 250 250 250 250 250", "gate 1.8 250 250 250 250 250 250 250", "line 10 is not 'gate VIN"),
+    ("gate 1.8 250 250 250 250 250 250 250 250", "gate 1.8 250 250 250 250 250 250 250 2.5kOhm", "line 10 is not"),
+    ("gate 1.8", "gate 0", "with vin rising"),
+    ("gate 1.8 250", "gate 1.8 0", "gives a gate resistance of 0 Ohm"),
+    ("gate 1.8 250 250 250 250 250 250 250 250\n", "", "gives 1 gate rows, at least two"),
 ])
 def test_spoiled_parameter_file_fails(tmp_path, old, new, message):
     path = spoiled(tmp_path, old, new)
@@ -76,6 +137,13 @@ def test_ideal_file_with_comments_runs(tmp_path):
     path = spoiled(tmp_path, "noise 0\n", "noise 0   # ideal comparator\n")
     _, codes = run_model(tmp_path / "run", path, levels=[0.9])
     assert codes.tolist() == [510]
+
+
+def test_level_outside_the_gate_table_fails(tmp_path):
+    path = spoiled(tmp_path, "gate 1.8", "gate 1.2")
+    with pytest.raises(SystemExit, match="model run failed"):
+        run_model(tmp_path / "run", path, levels=[0.9, 1.3])
+    assert "vin 1.3 V lies outside the gate table" in (tmp_path / "run" / "model.log").read_text()
 
 
 def test_missing_parameter_file_fails(tmp_path):

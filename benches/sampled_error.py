@@ -7,7 +7,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches.converter import ROOT, signoff_file, simulate  # noqa: E402
-from benches.model_params import comparator_deck  # noqa: E402
+from benches.model_params import gate_table  # noqa: E402
 
 PERIOD = 125e-9
 FIRST_EDGE = 4.0e-6  # after 3.8 us of track from the reset release, the settled reference
@@ -16,17 +16,12 @@ UNIT_F = 20e-15
 LOW, HIGH = 0.39, 1.41
 
 
-def worst_level(folder):
-    """The level at which a plate's gate resistance times its capacitance peaks, from the switches deck."""
-    simulate(folder, comparator_deck("switches"))
-    table = np.genfromtxt(folder / "gate_resistance.txt", names=True)
-    needed = ["level"] + [f"r{bit}" for bit in range(7, -1, -1)]
-    if table.size < 10 or any(name not in table.dtype.names for name in needed):
-        sys.exit(f"error: {folder}/gate_resistance.txt lacks the columns {', '.join(needed)}")
-    taus = np.column_stack([table[f"r{7 - index}"] * units * UNIT_F for index, units in enumerate(UNITS)])
-    if not np.all(np.isfinite(taus)) or np.any(taus <= 0):
-        sys.exit(f"error: {folder}/gate_resistance.txt holds a resistance that is not a positive number")
-    return float(table["level"][np.argmax(taus.max(axis=1))]), float(taus.max()) * 1e9
+def worst_level(rows):
+    """The level at which a plate's gate resistance times its units peaks, over (vin, [r7 .. r0])
+    rows of the switches deck's table, and that time constant in ns."""
+    level, tau = max(((vin, max(ohms * units * UNIT_F for ohms, units in zip(resistances, UNITS)))
+                      for vin, resistances in rows), key=lambda row: row[1])
+    return level, tau * 1e9
 
 
 def pwl(name, points):
@@ -164,7 +159,7 @@ def main():
 
     # WORST PAIR
     # The largest plate time constant lies at worst_v; the step into it comes from the far end.
-    worst_v, tau_ns = worst_level(folder / "switches")
+    worst_v, tau_ns = worst_level(gate_table(folder / "switches")[0])
     middle = vrefn + 512.5 * lsb
     far = HIGH if worst_v < middle else LOW
     levels = [LOW, middle, HIGH, middle, far, worst_v, worst_v]

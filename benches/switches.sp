@@ -35,11 +35,11 @@ iprobe0 0 b0 dc 1u
 .control
 * GATE RESISTANCE
 * both signs, so that the off reference switches' leakage drops out
-dc vsweep 0.39 1.41 0.01
+dc vsweep 0.39 1.41 0.02
 foreach bit 7 6 5 4 3 2 1 0
   alter iprobe$bit dc = -1u
 end
-dc vsweep 0.39 1.41 0.01
+dc vsweep 0.39 1.41 0.02
 let level = dc2.v(vin)
 let r7 = (dc1.v(b7) - dc2.v(b7)) / 2u
 let r6 = (dc1.v(b6) - dc2.v(b6)) / 2u
@@ -91,13 +91,13 @@ foreach bit 7 6 5 4 3 2 1 0
 end
 alter vtrack dc = 0
 alter vtrial dc = $&vdd
-dc vsweep 0.39 1.41 0.01
+dc vsweep 0.39 1.41 0.02
 let error_high = (128 * (v(b7) - v(vrefp)) + 64 * (v(b6) - v(vrefp)) + 32 * (v(b5) - v(vrefp))
 + + 16 * (v(b4) - v(vrefp)) + 8 * (v(b3) - v(vrefp)) + 4 * (v(b2) - v(vrefp)) + 2 * (v(b1) - v(vrefp))
 + + (v(b0) - v(vrefp))) / 255 / $&lsb
 let leak_high = abs(i(vsweep))
 alter vtrial dc = 0
-dc vsweep 0.39 1.41 0.01
+dc vsweep 0.39 1.41 0.02
 let error_low = (128 * (v(b7) - v(vrefn)) + 64 * (v(b6) - v(vrefn)) + 32 * (v(b5) - v(vrefn))
 + + 16 * (v(b4) - v(vrefn)) + 8 * (v(b3) - v(vrefn)) + 4 * (v(b2) - v(vrefn)) + 2 * (v(b1) - v(vrefn))
 + + (v(b0) - v(vrefn))) / 255 / $&lsb

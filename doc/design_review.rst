@@ -281,7 +281,11 @@ The table keeps each fault with its repair in the fourth release.
        estimated 250 Ohm, so it signs SNDR at ss_cold while the transistors miss there, and
        its agreement on code centres cannot see less than half an LSB.
      - serious
-     - MODEL_FIX
+     - Each main plate settles towards vin through 2 kOhm and its own gate, with the gate's
+       resistance at that level from the ``switches`` deck, and top relaxes towards its
+       auto-zero level with a time constant from the restore deck, both run inside the bench at
+       its corner. ``levels`` also prints each level's sampled value, from the code and the
+       top-plate residue after the last trial, for the transistors and the model.
      - ``levels`` (``model_diff_lsb`` and ``sampled_diff_lsb``, own row
        ``model_sampled_agreement`` at most 0.5 LSB) at every corner, ``sine`` and ``dnl``.
    * - T5
@@ -300,6 +304,7 @@ The table keeps each fault with its repair in the fourth release.
        nominal units while the documents say otherwise, ``array.sp`` divides the mid-scale step
        error by the ratio under test, and the design notes call a met hold slack a miss.
      - moderate
-     - DNL_FIX The mid-scale step error is divided by a quarter of b0, and the notes' wording
+     - DNL from transitions found by bisection to 0.0078 LSB. The sine bench draws the units
+       with the run's seed. The mid-scale step error is divided by a quarter of b0, and the notes' wording
        is corrected.
      - ``dnl`` and ``sine`` at every corner, ``array``, tests/test_measure.py.

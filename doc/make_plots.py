@@ -112,6 +112,20 @@ def wakeup(spec, out, run):
     save(fig, out / "wakeup.png")
 
 
+def gate_resistance(spec, out, run):
+    fig, axis = figure("Gate resistance of the sampling switches in track, transistors", run)
+    for corner, style in (("tt", "-"), ("ss_cold", "--"), ("ff_hot", ":")):
+        table = np.genfromtxt(spec / "switches" / corner / "gate_resistance.txt", names=True)
+        for bit, color in (("r7", "C0"), ("r4", "C1"), ("r0", "C2")):
+            axis.plot(table["level"], table[bit], style, color=color, linewidth=0.8,
+                      label=f"b{bit[1]}, {corner}")
+    axis.set_yscale("log")
+    axis.set_xlabel("vin (V)")
+    axis.set_ylabel("resistance (Ohm)")
+    axis.legend(fontsize=6, ncol=3)
+    save(fig, out / "gate_resistance.png")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run_folder", help="the configuration's folder of a sign-off run, e.g. build/signoff/luzdriftsar")
@@ -119,7 +133,7 @@ def main():
     parser.add_argument("--out", default=str(Path(__file__).resolve().parent))
     arguments = parser.parse_args()
     spec, out = Path(arguments.run_folder) / "spec", Path(arguments.out)
-    for draw in (transfer, dnl, spectrum, wakeup):
+    for draw in (transfer, dnl, spectrum, wakeup, gate_resistance):
         draw(spec, out, arguments.run)
 
 

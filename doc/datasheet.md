@@ -139,10 +139,12 @@ power-down, holds at every corner.
 ## Real-number model
 
 model/luzdriftsar_model.sv models the converter for system simulation in Icarus. It runs the
-conversion logic rtl/sar_ctrl.sv as it is, samples vin through 2 kOhm onto the bottom plates,
-balances the charges of top and sub with every unit of the array, and decides against the
-comparator's offset and a seeded Gaussian noise at each decision. Its ports are those of the
-macro, except that vin is a real and the supplies and references come from its parameter file.
+conversion logic rtl/sar_ctrl.sv as it is, lets each main bottom plate settle towards vin through
+2 kOhm and its own sampling gate, balances the charges of top and sub with every unit of the
+array, lets top relax towards its auto-zero level in track with the loop's time constant, and
+decides against the comparator's offset and a seeded Gaussian noise at each decision. Its ports
+are those of the macro, except that vin is a real and the supplies and references come from its
+parameter file.
 
 | Plusarg | Meaning |
 |---|---|
@@ -150,6 +152,9 @@ macro, except that vin is a real and the supplies and references come from its p
 | +seed=N | seed of the comparator noise |
 | +noise_off | no comparator noise |
 
-The model does not simulate the top plate's restore in track, so its codes match the
-transistors' only where that restore settles (every corner but ss_cold with back-to-back
-full-scale steps, see the levels row).
+The parameter file holds every unit and wiring capacitance of the extracted array, the gate
+resistance of each main bit over the input range, the auto-zero time constant, and the
+comparator's offset and noise, each from a block run at the corner. The restore of top is one
+time constant fitted to the restore deck, so the ringing of the output common mode after a
+full-scale step, which the transistors show as up to 0.25 LSB of sampled error, is not in the
+model (see the sampled-value agreement row).

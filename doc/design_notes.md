@@ -67,6 +67,11 @@ Figures name the run that made them. A run written as `sim BENCH CORNER` is
   interval of either. No row left CI, and the CI run of commit af68352 took 980 s of wall time
   on 8 cores (see Run times).
 
+- `.option klu` in the whole-converter decks and in `wakeup`: the first 7.1 us of the levels
+  deck at tt took 237 s of user time against 296 s with the default solver, run side by side on
+  the netlists of commit 0db5201, with the same codes. The operating point needed dynamic gmin
+  stepping, which ngspice does by itself. `.noise` decks keep the default solver.
+
 ## Comparator
 
 - The first `transfer` run at tt ended 2 LSB off after the end-point fit, from three codes
@@ -516,13 +521,44 @@ their own mismatch switch dropped so that the header decides.
 - A sine record of 4,096 conversions (251 cycles) left four mid-scale codes empty at tt, because
   the comparator noise of 0.28 mV moved the samples that fall 0.78 LSB apart. The record is now
   16,384 conversions and 983 cycles, 0.2 LSB apart, and hits every code.
-- The model forces top to its auto-zero level the moment az rises, so it cannot show the top-plate
-  restore that the levels row misses at ss_cold. Its codes agree with the transistors' where the
-  restore settles: 0 LSB at tt and ff_hot. At ss_cold (CI 170f621) the transistors gave 12, 1004,
-  143, 877, 332, 687, 520 and 519 where the model gave 12, 1008, 140, 880, 330, 690, 505 and 518,
-  each transistor code pulled towards the level before it, which is the restore miss of the
-  levels row. model_agreement is therefore pending with levels, with no attempt of its own: a
-  model that copied the miss would hide it, and the fix belongs in the preamplifier.
+- The model forced top to its auto-zero level the moment az rose and sampled vin through one
+  estimated time constant (250 Ohm of gate for every plate), so it had no memory from one
+  conversion to the next, and its agreement row, on code centres, could not see an error under
+  half an LSB. Each main plate now settles towards the held vin through 2 kOhm and its own gate,
+  with the gate's resistance at that vin from the `switches` deck run inside the bench. Its time
+  constant is the Elmore delay of the tree behind it: 2 kOhm times every main plate, plus the
+  gate times its own plate. In auto-zero top is no longer forced. It carries the charge that the
+  moving plates push onto it and relaxes towards its level with `az_tau`, in closed form over each
+  step of constant vin, so whatever it has not restored when az falls stays in the sample.
+- `az_tau` is read from the restore deck, run inside the bench at its corner, and not from the
+  unity-gain frequency of `az_loop`. At tt that frequency is 11.4 MHz (about 14 ns), which would
+  leave nothing after 400 ns, while the restore deck, with the second stage's slewing, still shows
+  0.16 mV and 0.32 mV there. `az_tau` is the time constant with which the model's own step
+  response leaves the deck's error 400 ns after its step, the slower of the up and down steps.
+  It is 45.4 ns at tt, 59.7 ns at ss_cold and 44.5 ns at ff_hot (`sim levels`, each corner, on
+  the netlists of commit 0eb5aba).
+- The first version took 4.3 s for 2,048 sine conversions against 0.95 s before, mostly in the
+  lookup of the gate table and in loops over the plates. With fixed arrays, a row search that
+  walks from the last row and the per-plate steps written out, it takes 2.0 s.
+- The whole `switches` deck takes 13.6 s at a mismatch sample, of which the gate resistance is
+  3.4 s. The model's block run leaves out the hold-leakage sweeps, which gives the same table.
+- The sine bench ran on nominal units, although the documents said otherwise. The parameter
+  writer took MC_MM_SWITCH from the run's header, and signoff sets it only for rows with samples.
+  The capacitance run now switches the kit's mismatch on with the run's seed. At tt this moved
+  SNDR from 59.13 dB to 59.02 dB, and the track phase alone moves it by under 0.05 dB (model runs
+  on the parameters of `sim sine tt` on commit 611b6ce).
+- DNL is now taken from transitions found by bisection: a ramp of one level an LSB, then seven
+  rounds, each one model run over all 1,023 brackets in ascending order so that neighbouring
+  levels are close, to 0.0078 LSB. Over the 50 tt samples it agrees with the old ramp of 16 steps
+  an LSB to within that ramp's step (-0.039 to +0.055 LSB), with the same worst instance.
+- `levels` now also compares sampled values: the last trial's DAC value (bits 9 to 1 as
+  decided, bit 0 trialled) less the top-plate residue before its decision, over the array's
+  attenuation. The largest difference between the model with noise off and the transistors is
+  0.302, 0.298 and 0.077 LSB at tt, ss_cold and ff_hot (`sim levels`, each corner, commit
+  0eb5aba), against the project's 0.5 LSB. The transistors sample low by up to about 0.25 LSB
+  after large steps of either sign (the `sampled_error` figures), where the model's single
+  restore time constant gives a signed shift of under 0.1 LSB. The common mode's ringing after
+  the step, which `sampled_error` shows, is not in the model.
 
 ### Planted fault of the model
 

@@ -29,67 +29,83 @@ doc/datasheet.md.
 
 ## Results
 
-The third release adds the real-number model (model/luzdriftsar_model.sv) and the rows that it
-judges, the logic's testbench around the model, and the logic routed by the stock OpenROAD flow.
-The DAC array is drawn (layout/dac_array.py, 102.6 um x 110.8 um), checked clean in both DRC
-decks and by LVS, and simulated extracted in every whole-converter bench and in the model's
-parameters. The other blocks are still simulated from their SPICE schematics with estimated wire
-loads. Each figure names its run. `CI 2ef3d84` is `CI=true HOME=$(mktemp -d) bash .ci/run` on a
-clean clone of commit 2ef3d84, and `sim BENCH CORNER` is `signoff sim signoff/luzdriftsar.toml
-BENCH --corner CORNER` on the netlists of commit 962aa0b, which that commit's netlists equal.
+The fourth release puts the bottom-plate sampling gates on low-threshold devices, gives the vcm
+divider current at every corner, settles the preamplifier's output common mode faster in
+auto-zero, shields the drawn array's sub-DAC straps from its top straps, and gives the
+real-number model a track phase. Back-to-back conversions with full-scale steps are right at
+every corner. The DAC array is drawn (layout/dac_array.py, 102.6 um x 110.8 um), checked clean in
+both DRC decks and by LVS, and simulated extracted in every whole-converter bench and in the
+model's parameters. The other blocks are still simulated from their SPICE schematics with
+estimated wire loads. Each figure names its run. `CI 0eb5aba` is `CI=true HOME=$(mktemp -d) bash
+.ci/run` on a clean clone of commit 0eb5aba, and `sim BENCH` is `signoff sim
+signoff/luzdriftsar.toml BENCH --corner CORNER` at each corner.
 Corners are tt, ss_cold and ff_hot unless a row says otherwise.
 
 | Row | Limit | Result | Worst corner | Run | Source | Status |
 |---|---|---|---|---|---|---|
-| SNDR, coherent 30 kHz full-scale sine through 2 kOhm | at least 54 dB (stretch 57 dB) | 59.07 dB at tt, 59.50 dB at ss_cold, 58.65 dB at ff_hot | ff_hot | CI 2ef3d84 | model, extracted array | met, stretch met |
-| DNL, 50 fixed-seed mismatch instances a corner | at most 0.8 LSB | 0.313 LSB, the same instance at every corner | all | CI 2ef3d84 | model, extracted array | met |
-| missing codes, same instances | none | none | | CI 2ef3d84 | model, extracted array | met |
-| model against transistor codes on the levels | at most 2 LSB | 0 LSB at tt and ff_hot, 15 LSB at ss_cold | ss_cold | CI 2ef3d84 | model, schematic, extracted array | missed at ss_cold |
-| logic bench around the model, failures | none | none, 1,181 conversions | | CI 2ef3d84 | Icarus, RTL | met |
-| logic reset test, unknown outputs | none | none | | CI 2ef3d84 | Icarus, RTL | met |
-| logic setup slack, slow and fast corners, 5% derate | at least 0 ns | 24.02 ns (slow) | | CI 2ef3d84 | stock flow, routed | met |
-| logic hold slack, same | at least 0 ns | 0.236 ns (fast) | | CI 2ef3d84 | stock flow, routed | met |
-| logic routing and DRC violations | none | none | | CI 2ef3d84 | stock flow, routed | met |
-| transfer, 17 DC levels, end-point fit | at most 2 LSB | 0.0061 LSB | tt | CI 2ef3d84 | schematic, extracted array | met |
-| transfer, 33 DC levels (`make transfer-full`) | at most 2 LSB | 0.0075 LSB | tt | make transfer-full on commit 180db81, 662 s of wall time and 2,503 s of user time | schematic, extracted array | met, outside CI |
-| converter gain error from the end-point fit | none | 0.000% | tt | CI 2ef3d84 | schematic, extracted array | printed |
-| levels, back to back, low and high alternating | at most 2 LSB | 0.003 LSB at tt and ff_hot, 17.0 LSB at ss_cold | ss_cold | CI 2ef3d84 | schematic, extracted array | missed at ss_cold |
-| wakeup, conversion 2 us after release | at most 2 LSB | 0 LSB at every corner | all | CI 2ef3d84 | schematic, extracted array | met |
-| sub-DAC step error in the converter | at most 0.1 LSB | 0.040 LSB at tt, 0.041 LSB at ss_cold, 0.039 LSB at ff_hot | ss_cold | CI 2ef3d84 | schematic, extracted array | met |
-| comparator offset, mean and 3 sigma, 30 samples a corner | within 2 mV | mean -0.07, -0.03 and 0.01 mV, sigma 0.23, 0.19 and 0.31 mV at tt, ss_cold and ff_hot, every sample measured | ff_hot | CI 2ef3d84 (values.csv) | schematic | met |
-| comparator noise, .noise estimate | at most 0.35 mV rms | 0.276 mV at tt, 0.248 mV at ss_cold, 0.305 mV at ff_hot | ff_hot | CI 2ef3d84 | schematic | met |
-| auto-zero loop phase margin | at least 60 deg | 111.7 deg at tt, 67.0 deg at ss_cold, 106.2 deg at ff_hot | ss_cold | CI 2ef3d84 | schematic, extracted array | met |
-| bias start-up | at most 1 us | 0.20 us at tt, 0.41 us at ss_cold, 0.12 us at ff_hot | ss_cold | CI 2ef3d84 | schematic | met |
-| power-down current, 1.9 V, 70 C | at most 100 nA (stretch 20 nA) | 11.7 nA (vdd 7.5 nA, vrefp 2.3 nA, vrefn 2.0 nA) | ff_hot | CI 2ef3d84 | schematic, extracted array, fast Liberty | met, stretch met |
-| active power at 500 kS/s | at most 150 uW | 127.5 uW (analog 112.3 uW, logic 15.3 uW) | tt | CI 2ef3d84 | schematic, extracted array, OpenSTA | met |
-| preamplifier leaves its second operating point (own row) | within 20 mV | -1.03 mV at ss_cold, 0 mV elsewhere | ss_cold | CI 2ef3d84; make crossings | schematic, extracted array | met |
-| output common-mode loop phase margin, az high (own row) | at least 60 deg | 73.5 deg at tt, 85.1 deg at ss_cold, 71.2 deg at ff_hot | ff_hot | CI 2ef3d84; make crossings | schematic, extracted array | met |
-| output common-mode loop phase margin, az low (own row) | at least 60 deg | 66.9 deg at tt, 67.4 deg at ss_cold, 63.2 deg at ff_hot | ff_hot | CI 2ef3d84; make crossings | schematic, extracted array | met |
-| trial-phase recovery, 50 ns after a full-scale step (own row) | at most 0.1 LSB | 0.031 LSB at tt, 0.055 LSB at ss_cold, 0.022 LSB at ff_hot | ss_cold | CI 2ef3d84; make crossings | schematic, extracted array | met |
-| vddl over vdd when rst falls after release (own row) | at least 0.95 | 1.000 at every corner and crossing | | CI 2ef3d84; make crossings | schematic | met |
-| rst delay after pd falls (own row) | at most 300 ns | 73.6 ns at tt, 76.0 ns at ss_cold, 93.3 ns at ff_hot, 101.6 ns with ff and passives high | ff_passives_high | CI 2ef3d84; make crossings | schematic | met |
-| rst below vdd through a supply ramp with pd high, above 0.9 V (own row) | at most 50 mV | 2.7 mV at ss_cold, under 1 mV elsewhere | ss_cold | CI 2ef3d84 | schematic | met |
-| top-plate restore 400 ns after a 0.98 V step (own target) | at most 0.098 mV | 0.36 mV at tt, 1.27 mV at ss_cold, 0.057 mV at ff_hot, 0.90 mV with ff and passives high | ss_cold | sim restore, each corner; make crossings | schematic, extracted array | missed |
+| SNDR, coherent 30 kHz full-scale sine through 2 kOhm | at least 54 dB (stretch 57 dB) | 58.98 dB at tt, 59.29 dB at ss_cold, 58.57 dB at ff_hot | ff_hot | CI 0eb5aba | model, extracted array drawn with seed 1 | met, stretch met |
+| DNL, 50 fixed-seed mismatch instances a corner, transitions by bisection to 0.008 LSB | at most 0.8 LSB | 0.281 LSB at tt and ss_cold, 0.297 LSB at ff_hot | ff_hot | CI 0eb5aba | model, extracted array | met |
+| missing codes, same instances | none | none | | CI 0eb5aba | model, extracted array | met |
+| model against transistor codes on the levels | at most 2 LSB | 0 LSB at every corner | | CI 0eb5aba | model, schematic, extracted array | met |
+| sampled value, model against transistors on the levels (own row) | at most 0.5 LSB | 0.302 LSB at tt, 0.298 LSB at ss_cold, 0.077 LSB at ff_hot | tt | CI 0eb5aba | model, schematic, extracted array | met |
+| logic bench around the model, failures | none | none | | CI 0eb5aba | Icarus, RTL | met |
+| logic reset test, unknown outputs | none | none | | CI 0eb5aba | Icarus, RTL | met |
+| logic setup slack, slow and fast corners, 5% derate | at least 0 ns | 24.02 ns (slow) | | CI 0eb5aba | stock flow, routed | met |
+| logic hold slack, same | at least 0 ns | 0.236 ns (fast) | | CI 0eb5aba | stock flow, routed | met |
+| logic routing and DRC violations | none | none | | CI 0eb5aba | stock flow, routed | met |
+| transfer, 17 DC levels, end-point fit | at most 2 LSB | 0.0061 LSB | tt | CI 0eb5aba | schematic, extracted array | met |
+| converter gain error from the end-point fit | none | 0.000% | tt | CI 0eb5aba | schematic, extracted array | printed |
+| levels, back to back, low and high alternating | at most 2 LSB | 0.003 LSB at every corner | | CI 0eb5aba | schematic, extracted array | met |
+| wakeup, conversion 2 us after release | at most 2 LSB | 0 LSB at every corner | | CI 0eb5aba | schematic, extracted array | met |
+| sub-DAC step error in the converter | at most 0.1 LSB | 0.051 LSB at tt, 0.050 LSB at ss_cold, 0.051 LSB at ff_hot | ff_hot | CI 0eb5aba | schematic, extracted array | met |
+| comparator offset, mean and 3 sigma, 30 samples a corner | within 2 mV | -0.84 to 0.69 mV at tt, -0.56 to 0.46 mV at ss_cold, -0.90 to 0.90 mV at ff_hot, every sample measured | ff_hot | CI 0eb5aba | schematic | met |
+| comparator noise, .noise estimate | at most 0.35 mV rms | 0.274 mV at tt, 0.249 mV at ss_cold, 0.305 mV at ff_hot | ff_hot | CI 0eb5aba | schematic | met |
+| auto-zero loop phase margin | at least 60 deg | 104.7 deg at tt, 107.5 deg at ss_cold, 104.6 deg at ff_hot | ff_hot | CI 0eb5aba | schematic, extracted array | met |
+| bias start-up | at most 1 us | 0.20 us at tt, 0.41 us at ss_cold, 0.12 us at ff_hot | ss_cold | CI 0eb5aba | schematic | met |
+| power-down current, 1.9 V, 70 C | at most 100 nA (stretch 20 nA) | 10.0 nA (vdd 7.97 nA, vrefp 1.23 nA, vrefn 0.82 nA) | ff_hot | CI 0eb5aba | schematic, extracted array, fast Liberty | met, stretch met |
+| active power at 500 kS/s | at most 150 uW | 129.6 uW (analog 114.4 uW, logic 15.3 uW) | tt | CI 0eb5aba | schematic, extracted array, OpenSTA | met |
+| sampled error at the sampling edge, steps into mid-scale and into the slowest plate's level (own row) | at most 0.25 LSB | 0.247 LSB at tt, 0.245 LSB at ss_cold, 0.027 LSB at ff_hot; 0.340 LSB with ff, 1.9 V, 70 C and passives high | tt; ff passives high among the crossings | sim sampled_error on commit 0edcdc2; make crossings on commit 81c52aa | schematic, extracted array | met at the corners, missed at one crossing (listed) |
+| top - cref part of the sampled error, the former restore target (own target) | at most 0.098 mV | 0.032 mV at tt, 0.052 mV at ss_cold, 0.045 mV at ff_hot; 0.079 mV with ff and passives high | ff passives high | as above | schematic, extracted array | met |
+| sampling gates' leakage onto the held plates in the trials (own row) | at most 0.1 LSB | 5.4e-6 LSB at most; 2.8e-4 LSB with ff at 1.7 V and 70 C | ff, 1.7 V, 70 C | CI 0eb5aba; make crossings | schematic, extracted array | met |
+| largest gate resistance of b7 over 0.39 V to 1.41 V | printed | 456 Ohm at tt, 1,009 Ohm at ss_cold, 327 Ohm at ff_hot; largest plate time constant 3.5 ns | ss_cold | CI 0eb5aba | schematic | printed |
+| preamplifier leaves its second operating point (own row) | within 20 mV | -0.002 mV at ss_cold, 0 mV elsewhere | ss_cold | CI 0eb5aba; make crossings | schematic, extracted array | met |
+| output common-mode loop phase margin, az high (own row) | at least 60 deg | 68.2 deg at tt, 74.0 deg at ss_cold, 63.4 deg at ff_hot | ff_hot | CI 0eb5aba; make crossings | schematic, extracted array | met |
+| output common-mode loop phase margin, az low (own row) | at least 60 deg | 61.5 deg at tt, 63.3 deg at ss_cold, 60.7 deg at ff_hot | ff_hot | CI 0eb5aba; make crossings | schematic, extracted array | met |
+| trial-phase recovery, 50 ns after a full-scale step (own row) | at most 0.1 LSB | 0.027 LSB at tt, 0.054 LSB at ss_cold, 0.020 LSB at ff_hot | ss_cold | CI 0eb5aba; make crossings | schematic, extracted array | met |
+| vddl over vdd when rst falls after release (own row) | at least 0.95 | 1.000 at every corner and crossing | | CI 0eb5aba; make crossings | schematic | met |
+| rst delay after pd falls (own row) | at most 300 ns | 73.6 ns at tt, 76.0 ns at ss_cold, 93.3 ns at ff_hot, 101.6 ns with ff and passives high | ff_passives_high | CI 0eb5aba; make crossings | schematic | met |
+| rst below vdd through a supply ramp with pd high, above 0.9 V (own row) | at most 50 mV | 2.7 mV at ss_cold, under 1 mV elsewhere | ss_cold | CI 0eb5aba | schematic | met |
 
 The model's figures come from parameters that each bench takes at its own corner and sample: the
 extracted array's units as ngspice draws them from the kit's cap_mim_m3_1 model with the run's
-seed, its wiring capacitance, and, for the sine and levels benches, the comparator's offset and
-noise from the offset and noise decks. The three planted faults (a sub-DAC without its
-termination, the two smallest main bits swapped, and the sample cycle one cycle early in the
-logic) each fail their row in CI 2ef3d84.
+seed (seed 1 for sine, nominal units for levels, to match its transistor run), its wiring
+capacitance, each main bit's gate resistance over the input range from the switches deck, the
+auto-zero time constant from the restore deck, and, for the sine and levels benches, the
+comparator's offset and noise from the offset and noise decks. The three planted faults of the
+converter (a sub-DAC without its termination, the two smallest main bits swapped, and the sample
+cycle one cycle early in the logic) each fail their row in CI 0eb5aba.
 
-The drawn array alone (`signoff run signoff/dac_array.toml` in CI 2ef3d84, extracted):
+The sampled-error row misses with ff, 1.9 V, 70 C and passives high, a crossing outside the
+sign-off run, after three recorded attempts (doc/design_notes.md). It is listed in
+`signoff/pending`.
+
+The drawn array alone (`signoff run signoff/dac_array.toml` in CI 0eb5aba, extracted):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| sub-DAC step error (row array_subdac_step, at most 0.1 LSB) | 0.022 LSB | 0.026 LSB | 0.018 LSB |
-| gain error, Cp / (Ctot + Cp) | 0.63% | 0.54% | 0.75% |
-| top-plate parasitic Cp | 33.3 fF | 33.3 fF | 33.3 fF |
-| parasitic of sub | 12.2 fF | 12.2 fF | 12.2 fF |
+| sub-DAC step error (row array_subdac_step, at most 0.1 LSB) | 0.033 LSB | 0.035 LSB | 0.031 LSB |
+| the same with a coupling halo of 200 um (`make array-halo`, commit 76fbefd) | 0.024 LSB | 0.028 LSB | 0.020 LSB |
+| gain error, Cp / (Ctot + Cp) | 0.63% | 0.53% | 0.75% |
+| top-plate parasitic Cp | 33.1 fF | 33.1 fF | 33.1 fF |
+| parasitic of sub | 12.1 fF | 12.1 fF | 12.1 fF |
 | largest main-bit weight error | 0.10% (b1) | 0.09% (b1) | 0.12% (b1) |
 
+A vss shield runs between the top and sub straps, so the sub-DAC's step does not rest on how far
+the extraction reaches. The planted layout fault leaves the shield floating and fails the array
+row in CI 0eb5aba.
+
 The converter's own gain error after the end-point fit is nil, because the top-plate parasitic
-scales the sampled input and the DAC steps alike. The array's gain error of 0.54% to 0.75%
+scales the sampled input and the DAC steps alike. The array's gain error of 0.53% to 0.75%
 instead scales the comparator's offset and noise as referred to vin.
 
 Every unmet row stands in `signoff/pending` with its reason, and so does every part of the
@@ -116,8 +132,9 @@ make test
 ```
 
 tools/setup.sh runs once, through the stamp build/setup.stamp. `make crossings` runs each
-block's shortest bench at the crossings of the specification's ranges, and `make transfer-full`
-the transfer over 33 DC levels, both outside CI. `make logic-flow` takes sar_ctrl through the
+block's shortest bench at the crossings of the specification's ranges, `make transfer-full`
+the transfer over 33 DC levels, and `make array-halo` the array's bench on an extraction with a
+coupling halo wider than the array, all outside CI. `make logic-flow` takes sar_ctrl through the
 stock OpenROAD flow into build/flow. After a whole sign-off run, `make plots RUN='CI <commit>'`
 draws the datasheet's plots from its run folders, and `python3 doc/area_estimate.py
 build/flow/logs/sky130hd/sar_ctrl/base` prints the area estimate.
@@ -134,7 +151,7 @@ reason.
 | Folder | Contents |
 |---|---|
 | cells | one subcircuit a file, the top level luzdriftsar.spice, and the generator of the array's schematic |
-| layout | dac_array.py, the klayout.db script that draws the DAC array |
+| layout | dac_array.py, the klayout.db script that draws the DAC array, and the Magic script of the wide-halo extraction |
 | rtl | sar_ctrl and its co-simulation wrapper, with the logic's testbench |
 | model | real-number model of the converter around sar_ctrl, its driver and the logic's testbench around it |
 | benches | ngspice decks and command benches, with the model's block runs |

@@ -37,6 +37,24 @@ The latch is held in precharge from cycle 14 to cycle 3, so it never kicks the s
 next sample must be on vin from the rising edge of done in back-to-back conversions, or from one
 cycle before start is sampled for a single conversion.
 
+## Sampling
+
+The main bottom plates track vin through transmission gates of low-threshold devices, which
+conduct over the whole input range at every corner. Their resistance peaks near mid-rail, where
+b7's gate is 456 Ohm at tt, 1,009 Ohm at ss_cold and 327 Ohm at ff_hot, and the slowest plate
+settles with a time constant of 3.5 ns or less, against about 10 ns for the 2 kOhm source on the
+whole array. Top is sampled when az falls, and the plates half a cycle later.
+
+With vin held from 500 ns before the sampling edge, a full-scale step leaves at most 0.247 LSB of
+sampled error at the three corners (0.247 LSB at tt, 0.245 LSB at ss_cold, 0.027 LSB at ff_hot,
+`sampled_error`, transistors with the extracted array, commit 0edcdc2). Most of it is the
+preamplifier's output common mode, still settling in auto-zero, drawing current from vin through
+the 2 kOhm source. With ff at 1.9 V and 70 C and the passives at their high corner the figure is
+0.340 LSB (`make crossings`, commit 81c52aa). In the trials the off gates'
+leakage moves the held plates by under 0.001 LSB at every corner and crossing.
+
+![Gate resistance of the sampling switches](gate_resistance.png)
+
 ## Power-down
 
 With pd high, the bias and the preamplifier are off, the latch clock is held low, every bottom
@@ -54,7 +72,7 @@ released 72 ns to 102 ns after pd falls, with vddl at the full supply.
 
 The wake-up bench converts code 100, powers the macro down while vin moves to code 920, releases
 pd and starts a conversion 2 us later, then repeats the sequence back to code 100. In the CI run of
-commit 2ef3d84 at tt, the supply current, averaged over each clock period, falls from about
+commit 0eb5aba at tt, the supply current, averaged over each clock period, falls from about
 60 uA to 0.1 uA in the first period after pd rises and to 10 nA within 2 us. It is back above
 50 uA within 0.3 us of release. The first code after each release (920, then 100) equals the
 settled code behind it at every corner.
@@ -68,12 +86,12 @@ a load on the gated rail:
 
 | Source | Current |
 |---|---|
-| vdd (bias, comparator, switch drivers, header and the gated logic) | 7.49 nA |
-| vrefp | 2.26 nA |
-| vrefn | 1.98 nA |
-| total | 11.7 nA |
+| vdd (bias, comparator, switch drivers, header and the gated logic) | 7.97 nA |
+| vrefp | 1.23 nA |
+| vrefn | 0.82 nA |
+| total | 10.0 nA |
 
-These are the figures of the powerdown bench in the CI run of commit 2ef3d84. Without the
+These are the figures of the powerdown bench in the CI run of commit 0eb5aba. Without the
 header, the logic alone would leak 1,546 nW at ff_100C_1v95, about 0.8 uA.
 
 ## Area
@@ -85,15 +103,15 @@ the schematics, with a factor for each kind of block, and from the die of the ro
 | Block | Area (um2) |
 |---|---|
 | dac_array, drawn | 11,368 |
-| preamp, with the reference capacitor's 261 units | 11,444 |
+| preamp, with the reference capacitor's 261 units | 11,582 |
 | ref_decap | 19,500 |
 | logic_header | 3,771 |
 | bias | 480 |
 | latch | 56 |
 | dac_switches | 94 |
 | sar_ctrl, routed die of the flow | 3,822 |
-| routing and ring, 20% | 10,107 |
-| macro, estimated | 60,642 |
+| routing and ring, 20% | 10,135 |
+| macro, estimated | 60,807 |
 
 The estimate assumes the reference capacitor drawn as its own array at the DAC's pitch, and no
 MIM capacitor over active devices. Stacking the reference capacitor over the decoupling MOS
@@ -102,33 +120,29 @@ would save about 7,500 um2.
 ## Performance
 
 Each figure is the worst over the tt, ss_cold and ff_hot corners unless its row names one, from
-`signoff run` in the CI run of commit 2ef3d84 (`CI=true HOME=$(mktemp -d) bash .ci/run` on a clean
+`signoff run` in the CI run of commit 0eb5aba (`CI=true HOME=$(mktemp -d) bash .ci/run` on a clean
 clone). Transistor figures come from the schematics with the extracted DAC array in place, except
 the comparator's offset and noise, whose benches put one MIM capacitor of the array's size on
 top. Model figures come from the real-number model with the parameters that its bench takes at
-each corner from the extracted array, the kit's mismatch model and the comparator's block runs.
+each corner from the extracted array, the kit's mismatch model, the sampling switches and the
+comparator's block runs.
 
 | Figure | Limit | Result | Source |
 |---|---|---|---|
-| SNDR, 30 kHz full-scale sine through 2 kOhm | at least 54 dB (stretch 57 dB) | 58.65 dB at ff_hot, 59.07 dB at tt, 59.50 dB at ss_cold | model, extracted array |
-| DNL, 50 mismatch instances a corner | within 0.8 LSB | 0.313 LSB | model, extracted array |
+| SNDR, 30 kHz full-scale sine through 2 kOhm | at least 54 dB (stretch 57 dB) | 58.57 dB at ff_hot, 58.98 dB at tt, 59.29 dB at ss_cold | model, extracted array |
+| DNL, 50 mismatch instances a corner | within 0.8 LSB | 0.297 LSB | model, extracted array |
 | missing codes, same instances | none | none | model, extracted array |
-| model against transistors, same levels, noise off | within 2 LSB | 0 LSB at tt and ff_hot, 15 LSB at ss_cold (missed) | model and schematic, extracted array |
+| model against transistors, same levels, noise off | within 2 LSB | 0 LSB | model and schematic, extracted array |
+| sampled value, model against transistors, same levels | within 0.5 LSB | 0.302 LSB at tt | model and schematic, extracted array |
 | transfer, 17 levels after an end-point fit | within 2 LSB | 0.006 LSB at tt | schematic, extracted array |
-| levels, back to back, full-scale steps | within 2 LSB | 0.003 LSB at tt and ff_hot, 17.0 LSB at ss_cold (missed) | schematic, extracted array |
+| levels, back to back, full-scale steps | within 2 LSB | 0.003 LSB | schematic, extracted array |
 | first conversion 2 us after release | within 2 LSB | 0 LSB | schematic, extracted array |
-| comparator offset, mean and 3 sigma of 30 samples | within 2 mV | -0.93 mV to 0.94 mV at ff_hot | schematic |
+| sampled error, vin held 500 ns before the sampling edge | within 0.25 LSB | 0.247 LSB at tt (sim, commit 0edcdc2) | schematic, extracted array |
+| comparator offset, mean and 3 sigma of 30 samples | within 2 mV | -0.90 mV to 0.90 mV at ff_hot | schematic |
 | comparator noise, .noise estimate | at most 0.35 mV rms | 0.305 mV at ff_hot | schematic |
-| power-down current, 1.9 V, fast, 70 C | at most 100 nA (stretch 20 nA) | 11.7 nA | schematic, extracted array, fast Liberty |
-| active power at 500 kS/s, tt | at most 150 uW | 127.5 uW | schematic, extracted array, OpenSTA |
+| power-down current, 1.9 V, fast, 70 C | at most 100 nA (stretch 20 nA) | 10.0 nA | schematic, extracted array, fast Liberty |
+| active power at 500 kS/s, tt | at most 150 uW | 129.6 uW | schematic, extracted array, OpenSTA |
 | logic setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 24.02 ns and 0.236 ns | routed logic |
-
-Two rows miss at ss_cold. Back-to-back conversions with full-scale steps leave up to 17 LSB on
-the top plate there, because the preamplifier does not restore top within the track phase, and
-the model, which has no such restore, differs from those codes by the same amount. The first
-conversion after a power-down release settles, because top then starts from its clamp on vrefn,
-about 0.4 V from its auto-zero level: the wake-up row, which moves vin across the range in
-power-down, holds at every corner.
 
 ![Transfer error](transfer_error.png)
 

@@ -535,8 +535,7 @@ their own mismatch switch dropped so that the header decides.
   leave nothing after 400 ns, while the restore deck, with the second stage's slewing, still shows
   0.16 mV and 0.32 mV there. `az_tau` is the time constant with which the model's own step
   response leaves the deck's error 400 ns after its step, the slower of the up and down steps.
-  It is 45.4 ns at tt, 59.7 ns at ss_cold and 44.5 ns at ff_hot (`sim levels`, each corner, on
-  the netlists of commit 0eb5aba).
+  It is 45.4 ns at tt, 59.7 ns at ss_cold and 44.5 ns at ff_hot (`levels` in CI 0eb5aba).
 - The first version took 4.3 s for 2,048 sine conversions against 0.95 s before, mostly in the
   lookup of the gate table and in loops over the plates. With fixed arrays, a row search that
   walks from the last row and the per-plate steps written out, it takes 2.0 s.
@@ -554,8 +553,8 @@ their own mismatch switch dropped so that the header decides.
 - `levels` now also compares sampled values: the last trial's DAC value (bits 9 to 1 as
   decided, bit 0 trialled) less the top-plate residue before its decision, over the array's
   attenuation. The largest difference between the model with noise off and the transistors is
-  0.302, 0.298 and 0.077 LSB at tt, ss_cold and ff_hot (`sim levels`, each corner, commit
-  0eb5aba), against the project's 0.5 LSB. The transistors sample low by up to about 0.25 LSB
+  0.302, 0.298 and 0.077 LSB at tt, ss_cold and ff_hot (CI 0eb5aba), against the
+  project's 0.5 LSB. The transistors sample low by up to about 0.25 LSB
   after large steps of either sign (the `sampled_error` figures), where the model's single
   restore time constant gives a signed shift of under 0.1 LSB. The common mode's ringing after
   the step, which `sampled_error` shows, is not in the model.
@@ -627,6 +626,26 @@ samples a crossing are a spread check only, and their 3-sigma figure (1.51 mV wi
 passives high) is not the row's 30-sample statistic.
 
 ## Run times
+
+### Fourth release
+
+The CI run of commit 0eb5aba (`CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone, nothing
+else running) took 2,091 s of wall time and failed: `sampled_error` imported a function of
+benches/model_params.py that the model's block runs had renamed in the same release, so its three
+runs gave no value. Every other row held (SIGNOFF PASS for the array, the converter's spec check
+29 of 30 in 1,854 s, planted faults 3 of 3 in 108 s). The bench now reads the gate table through
+the model's own reader, and tests/test_sampled_error.py covers its parsing.
+
+The spec check took longer than the third release's 1,411 s for two reasons, read from the run
+folders. Each of the 150 `dnl` samples now runs the switches and restore decks for the model's
+track phase, 16 s of wall time a sample against 8 s to 13 s before, and the dnl runs covered
+1,162 s to 1,866 s of the check. `active` and `powerdown` started at once beside the other long
+decks and ended last. `.option klu` in the whole-converter decks saves about a fifth of their CPU
+(see Whole-converter simulation time), which did not make up for it. After that run the model's
+block runs were shortened: the switches deck sweeps vin in 20 mV steps instead of 10 mV, and the
+restore deck ends after its down step instead of running a third, unused step. A dnl sample then
+took 12.9 s of wall time at tt with four other simulations running (`signoff sim` of dnl with
+four samples), with the same auto-zero time constant and SNDR at tt (45.415 ns, 58.975 dB).
 
 ### Third release
 

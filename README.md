@@ -37,7 +37,8 @@ every corner. The DAC array is drawn (layout/dac_array.py, 102.6 um x 110.8 um),
 both DRC decks and by LVS, and simulated extracted in every whole-converter bench and in the
 model's parameters. The other blocks are still simulated from their SPICE schematics with
 estimated wire loads. Each figure names its run. `CI 0eb5aba` is `CI=true HOME=$(mktemp -d) bash
-.ci/run` on a clean clone of commit 0eb5aba, and `sim BENCH` is `signoff sim
+.ci/run` on a clean clone of commit 0eb5aba, whose figures CI 3a8bf4f repeated and completed with
+the sampled error (SIGNOFF PASS for both configurations), and `sim BENCH` is `signoff sim
 signoff/luzdriftsar.toml BENCH --corner CORNER` at each corner.
 Corners are tt, ss_cold and ff_hot unless a row says otherwise.
 
@@ -64,7 +65,7 @@ Corners are tt, ss_cold and ff_hot unless a row says otherwise.
 | bias start-up | at most 1 us | 0.20 us at tt, 0.41 us at ss_cold, 0.12 us at ff_hot | ss_cold | CI 0eb5aba | schematic | met |
 | power-down current, 1.9 V, 70 C | at most 100 nA (stretch 20 nA) | 10.0 nA (vdd 7.97 nA, vrefp 1.23 nA, vrefn 0.82 nA) | ff_hot | CI 0eb5aba | schematic, extracted array, fast Liberty | met, stretch met |
 | active power at 500 kS/s | at most 150 uW | 129.6 uW (analog 114.4 uW, logic 15.3 uW) | tt | CI 0eb5aba | schematic, extracted array, OpenSTA | met |
-| sampled error at the sampling edge, steps into mid-scale and into the slowest plate's level (own row) | at most 0.25 LSB | 0.247 LSB at tt, 0.245 LSB at ss_cold, 0.027 LSB at ff_hot; 0.340 LSB with ff, 1.9 V, 70 C and passives high | tt; ff passives high among the crossings | sim sampled_error on commit 0edcdc2; make crossings on commit 81c52aa | schematic, extracted array | met at the corners, missed at one crossing (listed) |
+| sampled error at the sampling edge, steps into mid-scale and into the slowest plate's level (own row) | at most 0.25 LSB | 0.247 LSB at tt, 0.245 LSB at ss_cold, 0.027 LSB at ff_hot; 0.340 LSB with ff, 1.9 V, 70 C and passives high | tt; ff passives high among the crossings | CI 3a8bf4f; make crossings on commit 81c52aa | schematic, extracted array | met at the corners, missed at one crossing (listed) |
 | top - cref part of the sampled error, the former restore target (own target) | at most 0.098 mV | 0.032 mV at tt, 0.052 mV at ss_cold, 0.045 mV at ff_hot; 0.079 mV with ff and passives high | ff passives high | as above | schematic, extracted array | met |
 | sampling gates' leakage onto the held plates in the trials (own row) | at most 0.1 LSB | 5.4e-6 LSB at most; 2.8e-4 LSB with ff at 1.7 V and 70 C | ff, 1.7 V, 70 C | CI 0eb5aba; make crossings | schematic, extracted array | met |
 | largest gate resistance of b7 over 0.39 V to 1.41 V | printed | 456 Ohm at tt, 1,009 Ohm at ss_cold, 327 Ohm at ff_hot; largest plate time constant 3.5 ns | ss_cold | CI 0eb5aba | schematic | printed |

@@ -47,7 +47,7 @@ whole array. Top is sampled when az falls, and the plates half a cycle later.
 
 With vin held from 500 ns before the sampling edge, a full-scale step leaves at most 0.247 LSB of
 sampled error at the three corners (0.247 LSB at tt, 0.245 LSB at ss_cold, 0.027 LSB at ff_hot,
-`sampled_error`, transistors with the extracted array, commit 0edcdc2). Most of it is the
+`sampled_error` in the CI run of commit 3a8bf4f, transistors with the extracted array). Most of it is the
 preamplifier's output common mode, still settling in auto-zero, drawing current from vin through
 the 2 kOhm source. With ff at 1.9 V and 70 C and the passives at their high corner the figure is
 0.340 LSB (`make crossings`, commit 81c52aa). In the trials the off gates'
@@ -137,7 +137,7 @@ comparator's block runs.
 | transfer, 17 levels after an end-point fit | within 2 LSB | 0.006 LSB at tt | schematic, extracted array |
 | levels, back to back, full-scale steps | within 2 LSB | 0.003 LSB | schematic, extracted array |
 | first conversion 2 us after release | within 2 LSB | 0 LSB | schematic, extracted array |
-| sampled error, vin held 500 ns before the sampling edge | within 0.25 LSB | 0.247 LSB at tt (sim, commit 0edcdc2) | schematic, extracted array |
+| sampled error, vin held 500 ns before the sampling edge | within 0.25 LSB | 0.247 LSB at tt (CI 3a8bf4f) | schematic, extracted array |
 | comparator offset, mean and 3 sigma of 30 samples | within 2 mV | -0.90 mV to 0.90 mV at ff_hot | schematic |
 | comparator noise, .noise estimate | at most 0.35 mV rms | 0.305 mV at ff_hot | schematic |
 | power-down current, 1.9 V, fast, 70 C | at most 100 nA (stretch 20 nA) | 10.0 nA | schematic, extracted array, fast Liberty |

@@ -647,6 +647,27 @@ restore deck ends after its down step instead of running a third, unused step. A
 took 12.9 s of wall time at tt with four other simulations running (`signoff sim` of dnl with
 four samples), with the same auto-zero time constant and SNDR at tt (45.415 ns, 58.975 dB).
 
+The CI run of commit 3a8bf4f, with those shorter block runs and the bench's import mended
+(`CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone, nothing else running), took 1,680 s
+of wall time on 8 cores and ended in SIGNOFF PASS for the array and for the converter. Its spec
+check took 1,450 s and its planted faults 94 s, and every figure that CI 0eb5aba printed came out
+the same. The wall time of each run below is from the first to the last file written in its
+folder, queueing in signoff included, so it bounds the run's CPU time from above.
+
+| Bench | Runs | Started | Ended | Wall time a run |
+|---|---|---|---|---|
+| levels | 3 corners, with the model's block runs beside | at once | 980 s | 925 s to 980 s |
+| wakeup | 3 corners | at once | 1,204 s | 1,122 s to 1,204 s |
+| transfer | 1 at tt, four decks side by side | at once | 772 s | 772 s |
+| powerdown | 1 at ff_hot | at once | 1,176 s | 1,176 s |
+| active | 1 at tt | at once | 1,579 s | 1,579 s |
+| offset | 90 (30 a corner) | after 434 s | 993 s | 7 s to 19 s |
+| sine | 3 corners | after 994 s | 1,036 s | 37 s to 41 s |
+| dnl | 150 (50 a corner) | after 1,031 s | 1,465 s | 12 s to 23 s |
+| sampled_error | 3 corners | after 1,464 s | 1,514 s | 46 s to 47 s |
+| switches | 3 corners | after 1,470 s | 1,481 s | 7 s to 10 s |
+
+
 ### Third release
 
 The CI run of commit 2ef3d84 (`CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone, nothing

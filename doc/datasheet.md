@@ -42,8 +42,8 @@ cycle before start is sampled for a single conversion.
 The main bottom plates track vin through transmission gates of low-threshold devices, which
 conduct over the whole input range at every corner. Their resistance peaks near mid-rail, where
 b7's gate is 456 Ohm at tt, 1,009 Ohm at ss_cold and 327 Ohm at ff_hot, and the slowest plate
-settles with a time constant of 3.5 ns or less, against about 10 ns for the 2 kOhm source on the
-whole array. Top is sampled when az falls, and the plates half a cycle later.
+settles with a time constant of 3.5 ns or less (`switches` in the CI run of commit 3a8bf4f,
+schematic). By calculation, the 2 kOhm source on the whole array adds about 10 ns. Top is sampled when az falls, and the plates half a cycle later.
 
 With vin held from 500 ns before the sampling edge, a full-scale step leaves at most 0.247 LSB of
 sampled error at the three corners (0.247 LSB at tt, 0.245 LSB at ss_cold, 0.027 LSB at ff_hot,
@@ -51,7 +51,8 @@ sampled error at the three corners (0.247 LSB at tt, 0.245 LSB at ss_cold, 0.027
 preamplifier's output common mode, still settling in auto-zero, drawing current from vin through
 the 2 kOhm source. With ff at 1.9 V and 70 C and the passives at their high corner the figure is
 0.340 LSB (`make crossings`, commit 81c52aa). In the trials the off gates'
-leakage moves the held plates by under 0.001 LSB at every corner and crossing.
+leakage moves the held plates by under 0.001 LSB at every corner (CI 3a8bf4f) and crossing
+(`make crossings`, commit 81c52aa).
 
 ![Gate resistance of the sampling switches](gate_resistance.png)
 
@@ -98,7 +99,8 @@ header, the logic alone would leak 1,546 nW at ff_100C_1v95, about 0.8 uA.
 
 The DAC array is drawn (layout/dac_array.py) and measures 102.6 um x 110.8 um. The rest of the
 macro is not drawn yet. Its area is estimated by doc/area_estimate.py from the device areas of
-the schematics, with a factor for each kind of block, and from the die of the routed logic:
+the schematics, with a factor for each kind of block, and from the die of the routed logic in
+the CI run of commit 0eb5aba:
 
 | Block | Area (um2) |
 |---|---|

@@ -414,6 +414,11 @@ the schematic generator, so LVS still matches and the converter's `subdac` row c
 
 ## Benches
 
+- ngspice's control language has no maxindex, and it reads `r$bit[index]` as an element of the
+  variable bit, so the first `switches` deck printed whole vectors as its maxima. The deck copies
+  each bit's vector first and walks it in a loop.
+- `make crossings` read figures from run.log only, so it found none for a command bench such as
+  `sampled_error`, whose figures are in command.log. It reads both now.
 - `restore` read top - cref alone, 400 ns after steps to 0.41 V, 1.39 V and 0.59 V, where the
   sampling gates are strong, so it never saw the plates, and it passed the ss_cold cases that
   `levels` missed. `sampled_error` takes its place as a bench, and the restore deck stays only as the model's block run for the auto-zero time constant. It runs the DAC, the switches and the

@@ -14,6 +14,9 @@ FIRST_EDGE = 4.0e-6  # after 3.8 us of track from the reset release, the settled
 UNITS = [128, 64, 32, 16, 8, 4, 2, 1]
 UNIT_F = 20e-15
 LOW, HIGH = 0.39, 1.41
+NODES = ["top", "xpre.cref", "vin", "vin_ext", "b7", "b6", "b5", "b4", "b3", "b2", "b1", "b0"]
+LAST_DECISION = 11 * PERIOD - 2e-9  # after the az edge, just before the edge that takes bit 0
+DRIFT_FROM = 1.5 * PERIOD  # after the az edge, once the plates have moved to the held code
 
 
 def worst_level(rows):
@@ -35,11 +38,28 @@ def pwl(name, points):
     return "\n".join(text + [line.rstrip() + ")"])
 
 
-def deck(levels, codes, vdd):
+def trial_steps(code, edge, held=False):
+    """(time, bit, level) of the trial lines from one az edge to the rise of track. The MSB trial
+    is loaded with the az edge, and each later bit is tried one cycle after the one before and
+    takes its decision (the bit of code) at the end of its cycle, as the logic does. A held edge
+    puts the whole code on at the az edge instead, so that the plates move once."""
+    steps = []
+    for bit in range(9, 1, -1):
+        value = code >> bit & 1
+        if held:
+            steps.append((edge, bit, value))
+        else:
+            tried = edge + (10 - bit) * PERIOD if bit < 9 else edge
+            steps += [(tried, bit, 1), (edge + (11 - bit) * PERIOD, bit, value)]
+        steps.append((edge + 11 * PERIOD, bit, 0))
+    return steps
+
+
+def deck(levels, codes, vdd, held=()):
     """The comparator and DAC under the converter's sequence around each sampling edge: track and
     az rise at cycle 14 of the conversion before, vin steps as done rises at cycle 15, az falls at
-    cycle 3 and track half a cycle later. In between, the main plates hold the code of the level
-    last sampled, as after its last trial."""
+    cycle 3 and track half a cycle later. The main plates then run the trials towards the code of
+    the level, or hold that code from the first trial at the edges listed in held."""
     edges = [FIRST_EDGE + index * 16 * PERIOD for index in range(len(levels))]
     az, track, vin = [(0, vdd)], [(0, vdd)], [(0, levels[0])]
     trials = {bit: [(0, 0)] for bit in range(9, 1, -1)}
@@ -47,10 +67,9 @@ def deck(levels, codes, vdd):
         az += [(edge, vdd), (edge + 0.1e-9, 0), (edge + 11 * PERIOD, 0), (edge + 11 * PERIOD + 0.1e-9, vdd)]
         track += [(edge + PERIOD / 2, vdd), (edge + PERIOD / 2 + 0.1e-9, 0), (edge + 11 * PERIOD, 0),
                   (edge + 11 * PERIOD + 0.1e-9, vdd)]
-        for bit in trials:
-            high = vdd * (codes[index] >> bit & 1)
-            trials[bit] += [(edge + PERIOD, 0), (edge + PERIOD + 0.1e-9, high), (edge + 11 * PERIOD, high),
-                            (edge + 11 * PERIOD + 0.1e-9, 0)]
+        for time, bit, value in trial_steps(codes[index], edge, index in held):
+            last = trials[bit][-1][1]
+            trials[bit] += [(time, last), (time + 0.1e-9, vdd * value)]
         if index + 1 < len(levels):
             change = edge + 12 * PERIOD
             vin += [(change, levels[index]), (change + 5e-9, levels[index + 1])]
@@ -93,7 +112,7 @@ cdecision decision 0 10f
 
 .option klu
 .tran 1n {stop * 1e6:.4f}u 0 5n
-.save v(top) v(xpre.cref) v(vin) v(vin_ext) {plates}
+.save v(top) v(xpre.cref) v(vin) v(vin_ext) v(sub) v(vrefp) v(vrefn) v(xpre.vcm) v(ibias) {plates}
 
 .control
 run
@@ -102,7 +121,7 @@ let index = 0
 while index < length(edges)
   let when = edges[index]
   let plates_low = when + 120n
-  let plates_code = when + {11 * PERIOD - 2e-9}
+  let plates_code = when + {LAST_DECISION}
   echo "edge $&index"
   foreach node top xpre.cref vin vin_ext b7 b6 b5 b4 b3 b2 b1 b0
     meas tran value find v($node) at=$&when
@@ -112,6 +131,25 @@ while index < length(edges)
     meas tran value find v($node) at=$&plates_code
     echo "plates_code $node $&value"
   end
+  foreach node vrefp vrefn xpre.vcm ibias
+    meas tran value find v($node) at=$&when
+    echo "trace $node $&value"
+  end
+  meas tran value min v(top) from=$&when to=$&plates_code
+  echo "window top_min $&value"
+  meas tran value max v(top) from=$&when to=$&plates_code
+  echo "window top_max $&value"
+  let drift_from = when + {DRIFT_FROM}
+  meas tran top_from find v(top) at=$&drift_from
+  meas tran cref_from find v(xpre.cref) at=$&drift_from
+  meas tran top_to find v(top) at=$&plates_code
+  meas tran cref_to find v(xpre.cref) at=$&plates_code
+  let value = (top_to - cref_to) - (top_from - cref_from)
+  echo "window top_cref_drift $&value"
+  meas tran sub_from find v(sub) at=$&drift_from
+  meas tran sub_to find v(sub) at=$&plates_code
+  let value = sub_to - sub_from
+  echo "window sub_drift $&value"
   let index = index + 1
 end
 let early = {FIRST_EDGE} - 500n
@@ -136,19 +174,50 @@ def readings(log, count):
             values[index][words[0]][words[1]] = float(words[2])
         elif len(words) == 3 and words[:2] == ["settling", "top_cref"]:
             early = float(words[2])
-    nodes = ["top", "xpre.cref", "vin", "vin_ext"] + [f"b{bit}" for bit in range(7, -1, -1)]
     for index, sample in enumerate(values):
         for instant, found in sample.items():
-            if sorted(found) != sorted(nodes):
+            if sorted(found) != sorted(NODES):
                 sys.exit(f"error: the deck printed {sorted(found)} at {instant} of edge {index}, not every node")
     if early is None:
         sys.exit("error: the deck printed no early top - cref")
     return values, early
 
 
+WINDOW = ["top_min", "top_max", "top_cref_drift", "sub_drift"]
+
+
+def windows(log, count):
+    """Figures over each edge's hold, from the az edge to the last decision: top's lowest and
+    highest level, and the drift of top - cref and of sub once the plates have moved."""
+    values = [{} for _ in range(count)]
+    index = None
+    for line in log.split("\n"):
+        words = line.split()
+        if len(words) == 2 and words[0] == "edge":
+            index = int(words[1])
+        elif len(words) == 3 and words[0] == "window" and index is not None:
+            values[index][words[1]] = float(words[2])
+    for index, found in enumerate(values):
+        if sorted(found) != sorted(WINDOW):
+            sys.exit(f"error: the deck printed {sorted(found)} over the hold of edge {index}, not {WINDOW}")
+    return values
+
+
 def weighted(sample):
     """The main plates' mean voltage, each plate weighted by its units of the 255 that sample vin."""
     return sum(units * sample[f"b{7 - index}"] for index, units in enumerate(UNITS)) / sum(UNITS)
+
+
+def sequence(vrefn, lsb, worst_v):
+    """Levels, each with the kind of its hold. Both full-scale steps, a step into each end from
+    mid-scale and into mid-scale from each end, and a step from the far end into the level of the
+    largest plate time constant. Two edges at the ends hold their code, for the drift of the
+    floating nodes."""
+    middle = vrefn + 512.5 * lsb
+    far = HIGH if worst_v < middle else LOW
+    return [(LOW, "trials"), (HIGH, "trials"), (LOW, "trials"), (middle, "trials"), (HIGH, "trials"),
+            (middle, "trials"), (LOW, "trials"), (LOW, "held"), (HIGH, "held"), (far, "trials"),
+            (worst_v, "trials"), (worst_v, "trials")]
 
 
 def main():
@@ -157,21 +226,19 @@ def main():
     vrefn = float(os.environ["SIGNOFF_VREFN"])
     lsb = (float(os.environ["SIGNOFF_VREFP"]) - vrefn) / 1020
 
-    # WORST PAIR
-    # The largest plate time constant lies at worst_v; the step into it comes from the far end.
+    # LEVELS
     worst_v, tau_ns = worst_level(gate_table(folder / "switches")[0])
-    middle = vrefn + 512.5 * lsb
-    far = HIGH if worst_v < middle else LOW
-    levels = [LOW, middle, HIGH, middle, far, worst_v, worst_v]
+    plan = sequence(vrefn, lsb, worst_v)
+    levels = [level for level, _ in plan]
+    held = [index for index, (_, kind) in enumerate(plan) if kind == "held"]
     codes = [int(np.clip(np.floor((level - vrefn) / lsb), 0, 1023)) for level in levels]
 
-    log, seconds = simulate(folder / "transient", deck(levels, codes, vdd))
+    log, seconds = simulate(folder / "transient", deck(levels, codes, vdd, held))
     samples, early = readings(log, len(levels))
+    holds = windows(log, len(levels))
 
-    # PARTS OF THE SAMPLED ERROR
-    # Input-referred: the plates' weighted distance from vin_ext, and top - cref against its
-    # settled value at the first edge, over the attenuation that the trials show.
-    settled = samples[0]["at_edge"]["top"] - samples[0]["at_edge"]["xpre.cref"]
+    # ATTENUATION
+    # top's move over the plates' weighted move between two plate settings of one hold
     attenuations = []
     for sample in samples:
         moved = weighted(sample["plates_code"]) - weighted(sample["plates_low"])
@@ -181,9 +248,14 @@ def main():
         sys.exit(f"error: the array's attenuation reads {attenuations}, outside 0.8 to 1")
     attenuation = float(np.mean(attenuations))
 
-    worst = {"error_lsb": 0.0, "plates_lsb": 0.0, "array_input_lsb": 0.0, "top_cref_lsb": 0.0, "top_cref_mv": 0.0}
+    # PARTS OF THE SAMPLED ERROR
+    # Input-referred: the plates' weighted distance from vin_ext, and top - cref against its
+    # settled value at the first edge, over the attenuation.
+    settled = samples[0]["at_edge"]["top"] - samples[0]["at_edge"]["xpre.cref"]
+    names = ["error_lsb", "plates_lsb", "array_input_lsb", "top_cref_lsb", "top_cref_mv", "full_scale_error_lsb"]
+    worst = dict.fromkeys(names, 0.0)
     previous = None
-    for level, sample in zip(levels, samples):
+    for (level, kind), sample, hold in zip(plan, samples, holds):
         edge = sample["at_edge"]
         plates = (weighted(edge) - edge["vin_ext"]) / lsb
         array_input = (edge["vin"] - edge["vin_ext"]) / lsb
@@ -191,12 +263,28 @@ def main():
         top_cref = -residue / attenuation / lsb
         error = plates + top_cref
         step = "settled" if previous is None else f"from {previous:.4f} V"
-        print(f"level {level:.4f} V {step}: error {error:+.4f} LSB, plates {plates:+.4f} LSB "
-              f"(vin at the array {array_input:+.4f} LSB), top - cref {top_cref:+.4f} LSB ({residue * 1e3:+.4f} mV)")
+        print(f"level {level:.4f} V {step}, {kind}: error {error:+.4f} LSB, plates {plates:+.4f} LSB "
+              f"(vin at the array {array_input:+.4f} LSB), top - cref {top_cref:+.4f} LSB ({residue * 1e3:+.4f} mV), "
+              f"top {hold['top_min']:.4f} V to {hold['top_max']:.4f} V")
+        full_scale = previous is not None and abs(level - previous) > 0.9 * (HIGH - LOW)
         for name, value in (("error_lsb", error), ("plates_lsb", plates), ("array_input_lsb", array_input),
-                            ("top_cref_lsb", top_cref), ("top_cref_mv", residue * 1e3)):
+                            ("top_cref_lsb", top_cref), ("top_cref_mv", residue * 1e3),
+                            ("full_scale_error_lsb", error if full_scale else 0.0)):
             worst[name] = max(worst[name], abs(value))
         previous = level
+
+    # FLOATING NODES
+    # top - cref and sub float from the sampling edge to the last decision. Their drift over a
+    # held code is taken from a cycle after the edge, once the plates have moved, and scaled to
+    # the whole hold. sub reaches the input through the terminating unit, one of the 255 main
+    # units' worth.
+    scale = LAST_DECISION / (LAST_DECISION - DRIFT_FROM)
+    top_cref_drift = max(abs(holds[index]["top_cref_drift"]) for index in held) * scale / attenuation / lsb
+    sub_drift = max(abs(holds[index]["sub_drift"]) for index in held) * scale / sum(UNITS) / lsb
+    for index in held:
+        print(f"held code {codes[index]} at {levels[index]:.4f} V: top - cref drifts "
+              f"{holds[index]['top_cref_drift'] * 1e6:+.3f} uV, sub {holds[index]['sub_drift'] * 1e6:+.3f} uV")
+    trials = [hold for hold, (_, kind) in zip(holds, plan) if kind == "trials"]
 
     print(f"worst_level_v = {worst_v:.4f}")
     print(f"plate_tau_max_ns = {tau_ns:.4f}")
@@ -205,6 +293,11 @@ def main():
     print(f"transient_cpu_s = {seconds:.1f}")
     for name, value in worst.items():
         print(f"{name} = {value:.4f}")
+    print(f"top_min_v = {min(hold['top_min'] for hold in trials):.4f}")
+    print(f"top_max_v = {max(hold['top_max'] for hold in trials):.4f}")
+    print(f"top_cref_drift_lsb = {top_cref_drift:.5f}")
+    print(f"sub_drift_lsb = {sub_drift:.5f}")
+    print(f"drift_lsb = {max(top_cref_drift, sub_drift):.5f}")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,6 @@
 import pytest
 
-from benches.sampled_error import readings, weighted, worst_level
+from benches.sampled_error import HIGH, LOW, PERIOD, WINDOW, readings, sequence, trial_steps, weighted, windows, worst_level
 
 NODES = ["top", "xpre.cref", "vin", "vin_ext", "b7", "b6", "b5", "b4", "b3", "b2", "b1", "b0"]
 
@@ -69,3 +69,64 @@ def test_readings_fail_on_a_missing_edge():
 def test_readings_fail_without_the_settling_line():
     with pytest.raises(SystemExit):
         readings(echo_log(2).replace("settling top_cref 1.5e-06", ""), 2)
+
+
+def window_log(edges, skip=None):
+    lines = []
+    for index in range(edges):
+        lines.append(f"edge {index}")
+        for name in WINDOW:
+            if (index, name) != skip:
+                lines.append(f"window {name} {0.1 * (index + 1):.6f}")
+    return "\n".join(lines)
+
+
+def test_windows_parse_each_edge():
+    holds = windows(window_log(3), 3)
+    assert holds[2]["sub_drift"] == pytest.approx(0.3)
+    assert holds[0]["top_min"] == pytest.approx(0.1)
+
+
+def test_windows_fail_on_a_missing_figure():
+    with pytest.raises(SystemExit):
+        windows(window_log(3, skip=(1, "top_cref_drift")), 3)
+
+
+def test_windows_fail_on_a_missing_edge():
+    with pytest.raises(SystemExit):
+        windows(window_log(2), 3)
+
+
+def bit_steps(steps, bit):
+    return [(time, value) for time, one, value in steps if one == bit]
+
+
+def test_trials_load_the_msb_with_the_sampling_edge():
+    steps = trial_steps(0b10_0000_0000, 1e-6)
+    assert bit_steps(steps, 9) == [(1e-6, 1), (pytest.approx(1e-6 + 2 * PERIOD), 1), (pytest.approx(1e-6 + 11 * PERIOD), 0)]
+
+
+def test_trials_try_each_bit_one_cycle_after_the_one_before_and_keep_its_decision():
+    steps = trial_steps(0b01_0000_0100, 0.0)
+    assert bit_steps(steps, 8) == [(pytest.approx(2 * PERIOD), 1), (pytest.approx(3 * PERIOD), 1),
+                                   (pytest.approx(11 * PERIOD), 0)]
+    assert bit_steps(steps, 3) == [(pytest.approx(7 * PERIOD), 1), (pytest.approx(8 * PERIOD), 0),
+                                   (pytest.approx(11 * PERIOD), 0)]
+    assert bit_steps(steps, 2)[1] == (pytest.approx(9 * PERIOD), 1)
+
+
+def test_held_trials_put_the_whole_code_on_at_the_sampling_edge():
+    steps = trial_steps(0b00_0000_0100, 0.0, held=True)
+    assert bit_steps(steps, 2) == [(0.0, 1), (pytest.approx(11 * PERIOD), 0)]
+    assert bit_steps(steps, 9) == [(0.0, 0), (pytest.approx(11 * PERIOD), 0)]
+
+
+def test_sequence_holds_both_full_scale_steps_and_a_step_into_each_end_from_mid_scale():
+    plan = sequence(0.4, 1 / 1020, 0.85)
+    levels = [level for level, _ in plan]
+    middle = 0.4 + 512.5 / 1020
+    steps = set(zip(levels, levels[1:]))
+    for step in [(LOW, HIGH), (HIGH, LOW), (middle, LOW), (middle, HIGH), (LOW, middle), (HIGH, middle)]:
+        assert step in steps
+    assert [level for level, kind in plan if kind == "held"] == [LOW, HIGH]
+    assert levels[-1] == 0.85 and levels[-2] == 0.85 and levels[-3] == HIGH

@@ -159,7 +159,7 @@ module logic_bench;
         exp_az    = !sampling;
         exp_track = high ? !trials : exp_az;
         exp_latch = !high && trials;
-        exp_trial = trials ? trial_of(expected_code, 13 - cycle) : 10'd0;
+        exp_trial = trials ? trial_of(expected_code, 13 - cycle) : sampling ? 10'b10_0000_0000 : 10'd0;
         exp_done  = busy && cycle == 15;
 
         expect_bit("track", dut.logic_core.track, exp_track, where);

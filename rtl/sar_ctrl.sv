@@ -98,7 +98,10 @@ module sar_ctrl (
                     trial[k - 1] <= 1'b1;
                 end
             end
-        end else if (next_busy && next_cycle == FIRST_TRIAL) begin
+        end else if (next_hold && next_cycle <= FIRST_TRIAL) begin
+            // Load the MSB trial with the sampling edge and hold it through the sample cycle, so
+            // that b7 goes from vin straight to vrefp as track falls. Left on vrefn until the first
+            // trial, the main plates pulled top below vss at ff, 1.7 V, 70 C.
             trial <= 10'b10_0000_0000;
         end else begin
             trial <= 10'd0;

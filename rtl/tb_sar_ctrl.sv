@@ -96,6 +96,8 @@ module tb_sar_ctrl;
             where = $sformatf("level %0d cycle %0d", value, cycle);
 
             exp_trial = 10'd0;
+            if (cycle == 3)
+                exp_trial = 10'b10_0000_0000;   // MSB trial from the sampling edge
             if (cycle >= 4 && cycle <= 13) begin
                 bit_index = 13 - cycle;
                 exp_trial = ((value >> (bit_index + 1)) << (bit_index + 1)) | (10'd1 << bit_index);

@@ -54,12 +54,12 @@ if abs(track_fall - expected - lag) > 0.3e-9
   echo "FAIL track fall in cycle 3"
 end
 
-let expected = 725e-9
+let expected = 600e-9
 let trial9_rise = -1
 meas tran trial9_rise when v(trial9_a)=0.9 rise=1
 if abs(trial9_rise - expected - lag) > 0.3e-9
   let failures = failures + 1
-  echo "FAIL trial9 rise in cycle 4"
+  echo "FAIL trial9 rise with az fall in cycle 3"
 end
 
 let expected = 787.5e-9

@@ -1,4 +1,4 @@
-sampling switches: gate resistance in track, leakage onto the plates in the trials
+sampling switches: gate resistance in track, vin current in the trials and in power-down
 
 .include comparator_fixture.inc
 
@@ -82,31 +82,17 @@ let tau = tau * 1e9
 echo "tau_max_ns = $&tau"
 
 * HOLD LEAKAGE
-* In the trials every plate is held on a reference, so what the off gates leak from vin moves
-* a plate only by its reference switch's drop. Each plate's distance from its reference at the
-* die, weighted by its share of the 255 sampled units, is referred to the input in LSB. Both
-* reference states are run, all plates on vrefp and all on vrefn.
+* vin's current in the trials through the off gates, every plate on vrefp and then on vrefn
 foreach bit 7 6 5 4 3 2 1 0
   alter iprobe$bit dc = 0
 end
 alter vtrack dc = 0
 alter vtrial dc = $&vdd
 dc vsweep 0.39 1.41 0.02
-let error_high = (128 * (v(b7) - v(vrefp)) + 64 * (v(b6) - v(vrefp)) + 32 * (v(b5) - v(vrefp))
-+ + 16 * (v(b4) - v(vrefp)) + 8 * (v(b3) - v(vrefp)) + 4 * (v(b2) - v(vrefp)) + 2 * (v(b1) - v(vrefp))
-+ + (v(b0) - v(vrefp))) / 255 / $&lsb
 let leak_high = abs(i(vsweep))
 alter vtrial dc = 0
 dc vsweep 0.39 1.41 0.02
-let error_low = (128 * (v(b7) - v(vrefn)) + 64 * (v(b6) - v(vrefn)) + 32 * (v(b5) - v(vrefn))
-+ + 16 * (v(b4) - v(vrefn)) + 8 * (v(b3) - v(vrefn)) + 4 * (v(b2) - v(vrefn)) + 2 * (v(b1) - v(vrefn))
-+ + (v(b0) - v(vrefn))) / 255 / $&lsb
 let leak_low = abs(i(vsweep))
-let hold = maximum(abs(dc3.error_high))
-let hold_low = maximum(abs(error_low))
-if hold_low > hold
-  let hold = hold_low
-end
 let leak = maximum(dc3.leak_high)
 let leak_low_max = maximum(leak_low)
 if leak_low_max > leak
@@ -114,6 +100,16 @@ if leak_low_max > leak
 end
 let leak = leak * 1e9
 echo "leak_na = $&leak"
-echo "hold_error_lsb = $&hold"
+
+* INPUT CURRENT IN POWER-DOWN
+* rst high clamps every plate on vrefn and holds the gates off; the current into the vin pin at
+* both ends of the range is what the memory's read buffer must supply
+alter vrst dc = $&vdd
+dc vsweep 0.39 1.41 1.02
+let pd_in = -i(vsweep) * 1e9
+let pd_low = pd_in[0]
+let pd_high = pd_in[1]
+echo "vin_pd_low_na = $&pd_low"
+echo "vin_pd_high_na = $&pd_high"
 .endc
 .end

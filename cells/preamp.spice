@@ -1,4 +1,4 @@
-.subckt preamp vdd vss vrefn top outp outn az rst ibias
+.subckt preamp vdd vss vrefn top outp outn az rst ibias preset
 
 * CONTROL BUFFERS
 XIA1 azb az vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter, az arrives from the gated rail
@@ -11,6 +11,12 @@ XIR1 rstb rst vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=
 XIR2 rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ inverter, rst arrives from the gated rail
 XIR3 rstp rstb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the clamps
 XIR4 rstp rstb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives the clamps
+XIP1 presetb preset mid_preset vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND of preset and rstb, so rst keeps the preset off
+XIP2 mid_preset rstb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series half of the NAND
+XIP3 presetb preset vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-up half of the NAND
+XIP4 presetb rstb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-up half of the NAND
+XIP5 presetp presetb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the nfet preset gates
+XIP6 presetp presetb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the nfet preset gates
 
 * BIAS
 XMB0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror unit, moderate inversion at 2 uA
@@ -117,6 +123,18 @@ XCMB vdd cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 p
 * one threshold and is off for signals the latch resolves.
 XKP outp outp outn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, off below one threshold
 XKN outn outn outp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XKP
+
+* PRESET
+* In cycles 15 and 0 top and cref are held at vres, so the replica takes the charge of vin's
+* step and the loop is left only the few millivolts between vres and the auto-zero level.
+* vres copies the vcm divider at 32 times its width and is biased only while preset is high.
+XQE vres_top presetb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ enable, hvt for the power-down leakage, wide so it drops little of the replica's 40 uA
+XQU vres vres vres_top vres_top sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 32 times XMV1, so vres sits where vcm does; 16 times left vres 7 mV off at release at ss_cold
+XQD vss vss vres vres sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 32 times XMV2, own well as XMV2
+XPTN top presetp vres vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt to conduct at mid-rail at ss_cold; at l=0.15 its leakage in the trials moved top - cref by 0.095 LSB at ff_hot
+XPTP top presetb vres vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twice the auto-zero pfet, longer for the same reason
+XPCN cref presetp vres vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XPTN, so both sides take the same charge at release
+XPCP cref presetb vres vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as XPTP
 
 * AUTO-ZERO SWITCHES
 XSPN top azp outp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt, conducts at mid-rail at ss_cold, w=4 for the 400 ns restore

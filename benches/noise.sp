@@ -13,6 +13,8 @@ comparator input-referred noise with auto-zero
 vaz az_src 0 {vdd}
 vrst rst_src 0 0
 vlatch latch_src 0 pwl(0 0 1n 0 1.1n {vdd})
+vpreset preset_src 0 0 $ preset low, as in cycles 1 to 14
+XBP preset_src vss vss vdd vdd preset sky130_fd_sc_hd__buf_2
 XBA az_src vss vss vdd vdd az sky130_fd_sc_hd__buf_2
 XBR rst_src vss vss vdd vdd rst sky130_fd_sc_hd__buf_2
 XBL latch_src vss vss vdd vdd latch sky130_fd_sc_hd__buf_2
@@ -31,7 +33,7 @@ rholdtop holdtop top 1g
 rholdref holdref xpre.cref 1g
 
 * COMPARATOR
-XPRE vdd vss vrefn top outp outn az rst ibias preamp
+XPRE vdd vss vrefn top outp outn az rst ibias preset preamp
 XLAT vdd vss outp outn latch rst decision latch
 cdecision decision 0 10f
 

@@ -3,13 +3,16 @@ comparator offset after auto-zero
 .include comparator_fixture.inc
 
 * CONTROLS
-* Every run starts from the auto-zero operating point and makes one decision, timed as the first
-* trial of a conversion: az falls at 20 ns, the input steps one clock later (145 ns) and the
-* latch evaluates half a clock after that (207.5 ns). Only first decisions are used, because at
-* ff_hot a decision also depends on the ones before it.
-vaz az_src 0 pwl(0 {vdd} 20n {vdd} 20.2n 0)
+* Every run starts from the preset operating point and makes one decision, timed as the first
+* trial of a conversion: preset falls at 20 ns, az two clocks later (270 ns), the input steps as
+* track falls (332.5 ns) and the latch evaluates at the falling edge of the next cycle
+* (457.5 ns). Only first decisions are used, because at ff_hot a decision also depends on the
+* ones before it.
+vpreset preset_src 0 pwl(0 {vdd} 20n {vdd} 20.2n 0)
+vaz az_src 0 pwl(0 {vdd} 270n {vdd} 270.2n 0)
 vrst rst_src 0 0
-vlatch latch_src 0 pwl(0 0 207.5n 0 207.7n {vdd})
+vlatch latch_src 0 pwl(0 0 457.5n 0 457.7n {vdd})
+XBP preset_src vss vss vdd vdd preset sky130_fd_sc_hd__buf_2
 XBA az_src vss vss vdd vdd az sky130_fd_sc_hd__buf_2
 XBR rst_src vss vss vdd vdd rst sky130_fd_sc_hd__buf_2
 XBL latch_src vss vss vdd vdd latch sky130_fd_sc_hd__buf_2
@@ -19,10 +22,10 @@ XBL latch_src vss vss vdd vdd latch sky130_fd_sc_hd__buf_2
 XCT top bottom sky130_fd_pr__cap_mim_m3_1 w=50.9 l=50.9
 ctopwire top 0 50f $ top-plate routing estimate
 rsource bottom input 2k
-vinput input 0 pwl(0 0.9 145n 0.9 146n {0.9 + level})
+vinput input 0 pwl(0 0.9 332.5n 0.9 333.5n {0.9 + level})
 
 * COMPARATOR
-XPRE vdd vss vrefn top outp outn az rst ibias preamp
+XPRE vdd vss vrefn top outp outn az rst ibias preset preamp
 XLAT vdd vss outp outn latch rst decision latch
 cdecision_wire decision vss 10f
 XBDECISION decision vss vss vdd vdd decision_l sky130_fd_sc_hd__buf_2 $ the logic's input port
@@ -35,12 +38,12 @@ save v(vdd) v(top) v(outp) v(outn) v(decision)
 
 * COUPLING AND TRIAL-PHASE GAIN
 * A 1 mV step, read just before it and just before the latch edge.
-tran 1n 235n
-meas tran top0 find v(top) at=144n
-meas tran top1 find v(top) at=207n
+tran 1n 485n
+meas tran top0 find v(top) at=331.5n
+meas tran top1 find v(top) at=457n
 let output = v(outp) - v(outn)
-meas tran out0 find output at=144n
-meas tran out1 find output at=207n
+meas tran out0 find output at=331.5n
+meas tran out1 find output at=457n
 let coupling = (top1 - top0)/1m
 let trial_gain = abs((out1 - out0)/(top1 - top0))
 set coupling = "$&coupling"
@@ -65,13 +68,13 @@ set wide = 0
 repeat 2
   alterparam level = $high
   reset
-  tran 1n 235n
-  let decided = vecmax((v(decision) gt v(vdd)/2)*(time ge 220n))
+  tran 1n 485n
+  let decided = vecmax((v(decision) gt v(vdd)/2)*(time ge 470n))
   set above = "$&decided"
   alterparam level = $low
   reset
-  tran 1n 235n
-  let decided = vecmax((v(decision) gt v(vdd)/2)*(time ge 220n))
+  tran 1n 485n
+  let decided = vecmax((v(decision) gt v(vdd)/2)*(time ge 470n))
   set below = "$&decided"
   if ($above eq 0) & ($below eq 1)
     break
@@ -96,8 +99,8 @@ repeat $halvings
   set middle = "$&middle"
   alterparam level = $middle
   reset
-  tran 1n 235n
-  let decided = vecmax((v(decision) gt v(vdd)/2)*(time ge 220n))
+  tran 1n 485n
+  let decided = vecmax((v(decision) gt v(vdd)/2)*(time ge 470n))
   if decided eq 1
     set low = $middle
   else

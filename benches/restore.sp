@@ -10,6 +10,8 @@ vrst rst_src 0 pwl(0 {vdd} 0.2u {vdd} 0.2001u 0)
 vtrack track_src 0 {vdd}
 vtrial trial_src 0 0
 vlatch latch_src 0 0
+vpreset preset_src 0 0 $ preset low, as in cycles 1 to 14
+XBP preset_src vss vss vdd vdd preset sky130_fd_sc_hd__buf_2
 XBA az_src vss vss vdd vdd az sky130_fd_sc_hd__buf_2
 XBR rst_src vss vss vdd vdd rst sky130_fd_sc_hd__buf_2
 XBT track_src vss vss vdd vdd track sky130_fd_sc_hd__buf_2
@@ -24,7 +26,7 @@ XSW vdd vss vrefp vrefn vin track rst trial trial trial trial trial trial trial 
 + b7 b6 b5 b4 b3 b2 b1 b0 s1 s0 st sub dac_switches
 
 * COMPARATOR
-XPRE vdd vss vrefn top outp outn az rst ibias preamp
+XPRE vdd vss vrefn top outp outn az rst ibias preset preamp
 XLAT vdd vss outp outn latch rst decision latch
 cdecision decision 0 10f
 

@@ -11,6 +11,7 @@ from benches.model_params import gate_table  # noqa: E402
 
 PERIOD = 125e-9
 FIRST_EDGE = 4.0e-6  # after 3.8 us of track from the reset release, the settled reference
+RESET_RELEASE = 0.2e-6
 UNITS = [128, 64, 32, 16, 8, 4, 2, 1]
 UNIT_F = 20e-15
 LOW, HIGH = 0.39, 1.41
@@ -57,13 +58,18 @@ def trial_steps(code, edge, held=False):
 
 def deck(levels, codes, vdd, held=()):
     """The comparator and DAC under the converter's sequence around each sampling edge: track and
-    az rise at cycle 14 of the conversion before, vin steps as done rises at cycle 15, az falls at
-    cycle 3 and track half a cycle later. The main plates then run the trials towards the code of
+    az rise at cycle 14 of the conversion before, vin steps as done and preset rise at cycle 15,
+    preset falls at cycle 1, az falls at cycle 3 and track half a cycle later. Before the first
+    edge the logic idles with preset high. The main plates then run the trials towards the code of
     the level, or hold that code from the first trial at the edges listed in held."""
     edges = [FIRST_EDGE + index * 16 * PERIOD for index in range(len(levels))]
     az, track, vin = [(0, vdd)], [(0, vdd)], [(0, levels[0])]
+    preset = [(0, 0), (RESET_RELEASE, 0), (RESET_RELEASE + 0.1e-9, vdd)]
     trials = {bit: [(0, 0)] for bit in range(9, 1, -1)}
     for index, edge in enumerate(edges):
+        if index:
+            preset += [(edge - 4 * PERIOD, 0), (edge - 4 * PERIOD + 0.1e-9, vdd)]
+        preset += [(edge - 2 * PERIOD, vdd), (edge - 2 * PERIOD + 0.1e-9, 0)]
         az += [(edge, vdd), (edge + 0.1e-9, 0), (edge + 11 * PERIOD, 0), (edge + 11 * PERIOD + 0.1e-9, vdd)]
         track += [(edge + PERIOD / 2, vdd), (edge + PERIOD / 2 + 0.1e-9, 0), (edge + 11 * PERIOD, 0),
                   (edge + 11 * PERIOD + 0.1e-9, vdd)]
@@ -85,13 +91,15 @@ def deck(levels, codes, vdd, held=()):
 .include {ROOT}/benches/comparator_fixture.inc
 
 * CONTROLS
-vrst rst_src 0 pwl(0 {{vdd}} 0.2u {{vdd}} 0.2001u 0)
+vrst rst_src 0 pwl(0 {{vdd}} {RESET_RELEASE * 1e6:.4f}u {{vdd}} {RESET_RELEASE * 1e6 + 1e-4:.4f}u 0)
 {pwl("vaz az_src 0", az)}
 {pwl("vtrack track_src 0", track)}
+{pwl("vpreset preset_src 0", preset)}
 vsub sub_src 0 0
 vlatch latch_src 0 0
 XBR rst_src vss vss vdd vdd rst sky130_fd_sc_hd__buf_2
 XBA az_src vss vss vdd vdd az sky130_fd_sc_hd__buf_2
+XBP preset_src vss vss vdd vdd preset sky130_fd_sc_hd__buf_2
 XBT track_src vss vss vdd vdd track sky130_fd_sc_hd__buf_2
 XBS sub_src vss vss vdd vdd trial_sub sky130_fd_sc_hd__buf_2
 XBL latch_src vss vss vdd vdd latch sky130_fd_sc_hd__buf_2
@@ -106,7 +114,7 @@ XSW vdd vss vrefp vrefn vin track rst trial9 trial8 trial7 trial6 trial5 trial4 
 + b7 b6 b5 b4 b3 b2 b1 b0 s1 s0 st sub dac_switches
 
 * COMPARATOR
-XPRE vdd vss vrefn top outp outn az rst ibias preamp
+XPRE vdd vss vrefn top outp outn az rst ibias preset preamp
 XLAT vdd vss outp outn latch rst decision latch
 cdecision decision 0 10f
 

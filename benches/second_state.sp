@@ -47,6 +47,10 @@ vtrial trial_src 0 0
 vlatch latch_src 0 0
 XBT track_src vss vss vddl vddl track sky130_fd_sc_hd__buf_2
 XBA az_src vss vss vddl vddl az sky130_fd_sc_hd__buf_2
+* The idle logic raises preset at its first clock edge, which would pull top and cref to vres.
+* It is held low here, so that the preamplifier must leave the state by itself.
+vpreset preset_src 0 0
+XBP preset_src vss vss vddl vddl preset sky130_fd_sc_hd__buf_2
 XBD trial_src vss vss vddl vddl trial sky130_fd_sc_hd__buf_2
 XBL latch_src vss vss vddl vddl latch sky130_fd_sc_hd__buf_2
 ctrack_wire track vss 25f
@@ -63,7 +67,7 @@ XSW vdd vss vrefp vrefn vin track rst trial trial trial trial trial trial trial 
 + b7 b6 b5 b4 b3 b2 b1 b0 s1 s0 st sub dac_switches
 
 * COMPARATOR
-XPRE vdd vss vrefn top outp outn az rst ibias preamp
+XPRE vdd vss vrefn top outp outn az rst ibias preset preamp
 XLAT vdd vss outp outn latch rst decision latch
 cdecision_wire decision vss 10f
 XBDECISION decision vss vss vddl vddl decision_l sky130_fd_sc_hd__buf_2 $ the logic's input port

@@ -14,6 +14,8 @@ vtrack track_src 0 pwl(0 {vdd} 82.5n {vdd} 82.65n 0)
 vlatch latch_src 0 pwl(0 0 207.5n 0 207.65n {vdd} 270n {vdd} 270.15n 0 332.5n 0 332.65n {vdd})
 vmsb msb_src 0 pwl(0 {vdd} 145n {vdd} 145.15n {msb*vdd} 270n {msb*vdd} 270.15n {vdd})
 vrest rest_src 0 pwl(0 0 145n 0 145.15n {rest*vdd} 270n {rest*vdd} 270.15n 0)
+vpreset preset_src 0 0 $ preset low, as in cycles 1 to 14
+XBP preset_src vss vss vdd vdd preset sky130_fd_sc_hd__buf_2
 XBA az_src vss vss vdd vdd az sky130_fd_sc_hd__buf_2
 XBR rst_src vss vss vdd vdd rst sky130_fd_sc_hd__buf_2
 XBT track_src vss vss vdd vdd track sky130_fd_sc_hd__buf_2
@@ -37,7 +39,7 @@ XSW vdd vss vrefp vrefn vin track rst trial9 trial8 trial7 trial6 trial5 trial4 
 + b7 b6 b5 b4 b3 b2 b1 b0 s1 s0 st sub dac_switches
 
 * COMPARATOR
-XPRE vdd vss vrefn top outp outn az rst ibias preamp
+XPRE vdd vss vrefn top outp outn az rst ibias preset preamp
 XLAT vdd vss outp outn latch rst decision latch
 cdecision_wire decision vss 10f
 XBDECISION decision vss vss vdd vdd decision_l sky130_fd_sc_hd__buf_2 $ the logic's input port

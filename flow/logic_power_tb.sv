@@ -13,7 +13,7 @@ module logic_power_tb;
     logic       decision = 1'b0;
     logic [9:0] level = 10'd0;
     int         seed = 7331;
-    wire        track, az, latch, done;
+    wire        track, az, latch, preset, done;
     wire  [9:0] trial, code;
 
     sar_ctrl dut (
@@ -24,6 +24,7 @@ module logic_power_tb;
         .track    (track),
         .az       (az),
         .latch    (latch),
+        .preset   (preset),
         .trial    (trial),
         .code     (code),
         .done     (done)

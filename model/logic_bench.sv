@@ -121,7 +121,7 @@ module logic_bench;
     endtask
 
     task automatic check_half(input bit high);
-        logic       exp_track, exp_az, exp_latch, exp_done;
+        logic       exp_track, exp_az, exp_latch, exp_preset, exp_done;
         logic [9:0] exp_trial;
         bit         sampling, trials;
         string      where;
@@ -136,6 +136,7 @@ module logic_bench;
             expect_bit("track", dut.logic_core.track, 1'b0, where);
             expect_bit("az", dut.logic_core.az, 1'b0, where);
             expect_bit("latch", dut.logic_core.latch, 1'b0, where);
+            expect_bit("preset", dut.logic_core.preset, 1'b0, where);
             expect_word("trial", dut.logic_core.trial, 10'd0, where);
             expect_word("logic code", dut.logic_core.code, 10'd0, where);
             expect_bit("logic done", dut.logic_core.done, 1'b0, where);
@@ -154,17 +155,19 @@ module logic_bench;
             held_code = code;
         end
 
-        sampling  = busy && cycle >= 3 && cycle <= 13;
-        trials    = busy && cycle >= 4 && cycle <= 13;
-        exp_az    = !sampling;
-        exp_track = high ? !trials : exp_az;
-        exp_latch = !high && trials;
-        exp_trial = trials ? trial_of(expected_code, 13 - cycle) : sampling ? 10'b10_0000_0000 : 10'd0;
-        exp_done  = busy && cycle == 15;
+        sampling   = busy && cycle >= 3 && cycle <= 13;
+        trials     = busy && cycle >= 4 && cycle <= 13;
+        exp_az     = !sampling;
+        exp_track  = high ? !trials : exp_az;
+        exp_latch  = !high && trials;
+        exp_preset = !busy || cycle == 15 || cycle == 0;
+        exp_trial  = trials ? trial_of(expected_code, 13 - cycle) : sampling ? 10'b10_0000_0000 : 10'd0;
+        exp_done   = busy && cycle == 15;
 
         expect_bit("track", dut.logic_core.track, exp_track, where);
         expect_bit("az", dut.logic_core.az, exp_az, where);
         expect_bit("latch", dut.logic_core.latch, exp_latch, where);
+        expect_bit("preset", dut.logic_core.preset, exp_preset, where);
         expect_word("trial", dut.logic_core.trial, exp_trial, where);
         expect_word("logic code", dut.logic_core.code, held_code, where);
         expect_bit("logic done", dut.logic_core.done, exp_done, where);
@@ -200,6 +203,7 @@ module logic_bench;
             count_unknown_bit("track", dut.logic_core.track);
             count_unknown_bit("az", dut.logic_core.az);
             count_unknown_bit("latch", dut.logic_core.latch);
+            count_unknown_bit("preset", dut.logic_core.preset);
             count_unknown_word("trial", dut.logic_core.trial);
             count_unknown_word("logic code", dut.logic_core.code);
             count_unknown_bit("logic done", dut.logic_core.done);

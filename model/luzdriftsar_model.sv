@@ -50,7 +50,7 @@ module luzdriftsar_model #(
 
     // LOGIC
     logic      rst;
-    wire       track, az, latch;
+    wire       track, az, latch, preset;
     wire [9:0] trial, logic_code;
     wire       logic_done;
     reg        decision = 1'b0;
@@ -91,6 +91,7 @@ module luzdriftsar_model #(
         .track    (track),
         .az       (az),
         .latch    (latch),
+        .preset   (preset),
         .trial    (trial),
         .code     (logic_code),
         .done     (logic_done)

@@ -9,6 +9,7 @@ module sar_ctrl (
     output wire       track,
     output reg        az,
     output wire       latch,
+    output reg        preset,
     output reg  [9:0] trial,
     output reg  [9:0] code,
     output reg        done
@@ -48,20 +49,28 @@ module sar_ctrl (
     // PHASE OUTPUTS
     logic next_hold;       // sampling or trials in the next cycle
     logic next_evaluate;   // trials in the next cycle
+    logic next_preset;     // idle, or cycle 15 or 0 next
     logic track_late;      // az delayed to the falling edge
     logic latch_enable;
 
     assign next_hold     = next_busy && next_cycle >= SAMPLE_CYCLE && next_cycle <= LAST_TRIAL;
     assign next_evaluate = next_busy && next_cycle >= FIRST_TRIAL && next_cycle <= LAST_TRIAL;
 
+    // Preset holds top and cref on the preamplifier's replica divider while idle and from done to
+    // the edge into cycle 1, so the replica takes the kick of vin's step and auto-zero only has a
+    // few millivolts left to settle before az falls.
+    assign next_preset = !next_busy || next_cycle == DONE_CYCLE || next_cycle == 4'd0;
+
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
             az           <= 1'b0;
             latch_enable <= 1'b0;
+            preset       <= 1'b0;
             done         <= 1'b0;
         end else begin
             az           <= !next_hold;
             latch_enable <= next_evaluate;
+            preset       <= next_preset;
             done         <= next_busy && next_cycle == DONE_CYCLE;
         end
     end

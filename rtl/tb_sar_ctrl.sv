@@ -10,7 +10,7 @@ module tb_sar_ctrl;
     logic       rst;              // rises from unknown at time 0, as from a bridge
     logic       start = 1'b0;
     logic       decision = 1'b0;
-    wire        track, az, latch, done;
+    wire        track, az, latch, preset, done;
     wire  [9:0] trial, code;
 
     int         failures = 0;
@@ -27,6 +27,7 @@ module tb_sar_ctrl;
         .track    (track),
         .az       (az),
         .latch    (latch),
+        .preset   (preset),
         .trial    (trial),
         .code     (code),
         .done     (done)
@@ -43,27 +44,28 @@ module tb_sar_ctrl;
     task automatic expect_true(input string what, input logic condition);
         if (condition !== 1'b1) begin
             failures++;
-            $display("FAIL %0.1f ns: %s (track=%b az=%b latch=%b trial=%h code=%h done=%b)",
-                     $realtime, what, track, az, latch, trial, code, done);
+            $display("FAIL %0.1f ns: %s (track=%b az=%b latch=%b preset=%b trial=%h code=%h done=%b)",
+                     $realtime, what, track, az, latch, preset, trial, code, done);
         end
     endtask
 
     task automatic check_known(input string where);
         // Reduction XOR instead of $isunknown, which misreads concatenations in this Icarus.
-        if ((^{track, az, latch, trial, code, done}) === 1'bx) begin
+        if ((^{track, az, latch, preset, trial, code, done}) === 1'bx) begin
             unknown_outputs++;
-            $display("UNKNOWN %0.1f ns: %s (track=%b az=%b latch=%b trial=%b code=%b done=%b)",
-                     $realtime, where, track, az, latch, trial, code, done);
+            $display("UNKNOWN %0.1f ns: %s (track=%b az=%b latch=%b preset=%b trial=%b code=%b done=%b)",
+                     $realtime, where, track, az, latch, preset, trial, code, done);
         end
     endtask
 
     task automatic check_outputs(input string where, input logic exp_track, input logic exp_az,
-                                 input logic exp_latch, input logic [9:0] exp_trial,
+                                 input logic exp_latch, input logic exp_preset, input logic [9:0] exp_trial,
                                  input logic [9:0] exp_code, input logic exp_done);
         check_known(where);
         expect_true({where, ": track"}, track === exp_track);
         expect_true({where, ": az"}, az === exp_az);
         expect_true({where, ": latch"}, latch === exp_latch);
+        expect_true({where, ": preset"}, preset === exp_preset);
         expect_true({where, ": trial"}, trial === exp_trial);
         expect_true({where, ": code"}, code === exp_code);
         expect_true({where, ": done"}, done === exp_done);
@@ -72,10 +74,10 @@ module tb_sar_ctrl;
     // Checks one idle cycle, entered just after its rising edge.
     task automatic idle_cycle(input string where);
         #(PROBE);
-        check_outputs({where, " high half"}, 1'b1, 1'b1, 1'b0, 10'd0, last_code, 1'b0);
+        check_outputs({where, " high half"}, 1'b1, 1'b1, 1'b0, 1'b1, 10'd0, last_code, 1'b0);
         @(negedge clk);
         #(PROBE);
-        check_outputs({where, " low half"}, 1'b1, 1'b1, 1'b0, 10'd0, last_code, 1'b0);
+        check_outputs({where, " low half"}, 1'b1, 1'b1, 1'b0, 1'b1, 10'd0, last_code, 1'b0);
         @(posedge clk);
     endtask
 
@@ -83,7 +85,7 @@ module tb_sar_ctrl;
     // just after the rising edge that follows cycle 15.
     task automatic conversion(input logic [9:0] value, input logic hold_start);
         logic [9:0] exp_trial;
-        logic       exp_track_high, exp_track_low, exp_az, exp_latch_low;
+        logic       exp_track_high, exp_track_low, exp_az, exp_latch_low, exp_preset;
         logic [9:0] exp_code;
         int         bit_index;
         string      where;
@@ -106,15 +108,16 @@ module tb_sar_ctrl;
             exp_track_high = !(cycle >= 4 && cycle <= 13);
             exp_track_low  = exp_az;
             exp_latch_low  = cycle >= 4 && cycle <= 13;
+            exp_preset     = cycle == 0 || cycle == 15;
             exp_code       = cycle >= 14 ? value : last_code;
 
             #(PROBE);
-            check_outputs({where, " high half"}, exp_track_high, exp_az, 1'b0, exp_trial,
-                          exp_code, cycle == 15);
+            check_outputs({where, " high half"}, exp_track_high, exp_az, 1'b0, exp_preset,
+                          exp_trial, exp_code, cycle == 15);
             @(negedge clk);
             #(PROBE);
-            check_outputs({where, " low half"}, exp_track_low, exp_az, exp_latch_low, exp_trial,
-                          exp_code, cycle == 15);
+            check_outputs({where, " low half"}, exp_track_low, exp_az, exp_latch_low, exp_preset,
+                          exp_trial, exp_code, cycle == 15);
             @(posedge clk);
         end
 
@@ -140,9 +143,9 @@ module tb_sar_ctrl;
         // reset
         rst = 1'b1;
         #(PROBE);
-        check_outputs("in reset", 1'b0, 1'b0, 1'b0, 10'd0, 10'd0, 1'b0);
+        check_outputs("in reset", 1'b0, 1'b0, 1'b0, 1'b0, 10'd0, 10'd0, 1'b0);
         #(2.3 * PERIOD);
-        check_outputs("in reset, clock running", 1'b0, 1'b0, 1'b0, 10'd0, 10'd0, 1'b0);
+        check_outputs("in reset, clock running", 1'b0, 1'b0, 1'b0, 1'b0, 10'd0, 10'd0, 1'b0);
         rst = 1'b0;
         @(posedge clk);
         repeat (3) idle_cycle("idle after reset");
@@ -174,7 +177,8 @@ module tb_sar_ctrl;
         expect_true("no restart within a conversion", done === 1'b1);
         @(posedge clk);
         #(PROBE);
-        expect_true("idle after ignored start", track === 1'b1 && az === 1'b1 && done === 1'b0);
+        expect_true("idle after ignored start",
+                    track === 1'b1 && az === 1'b1 && preset === 1'b1 && done === 1'b0);
         last_code = code;
         conversions++;
 
@@ -183,13 +187,14 @@ module tb_sar_ctrl;
         start = 1'b0;
         repeat (6) @(posedge clk);
         #(PROBE);
-        expect_true("in trials before reset", latch === 1'b0 && track === 1'b0 && trial !== 10'd0);
+        expect_true("in trials before reset",
+                    latch === 1'b0 && track === 1'b0 && preset === 1'b0 && trial !== 10'd0);
         rst = 1'b1;
         #5;
-        check_outputs("reset within trials", 1'b0, 1'b0, 1'b0, 10'd0, 10'd0, 1'b0);
+        check_outputs("reset within trials", 1'b0, 1'b0, 1'b0, 1'b0, 10'd0, 10'd0, 1'b0);
         @(negedge clk);
         #(PROBE);
-        check_outputs("reset within trials, low half", 1'b0, 1'b0, 1'b0, 10'd0, 10'd0, 1'b0);
+        check_outputs("reset within trials, low half", 1'b0, 1'b0, 1'b0, 1'b0, 10'd0, 10'd0, 1'b0);
         #(PERIOD / 4.0);
         rst = 1'b0;
         last_code = 10'd0;

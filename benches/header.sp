@@ -32,6 +32,7 @@ xin_decision vss vss vss vddl vddl decision_l sky130_fd_sc_hd__buf_2
 xout_track vss vss vss vddl vddl track sky130_fd_sc_hd__buf_2
 xout_az vss vss vss vddl vddl az sky130_fd_sc_hd__buf_2
 xout_latch vss vss vss vddl vddl latch sky130_fd_sc_hd__buf_2
+xout_preset vss vss vss vddl vddl preset sky130_fd_sc_hd__buf_2
 xout_trial9 vss vss vss vddl vddl trial9 sky130_fd_sc_hd__buf_2
 xout_trial8 vss vss vss vddl vddl trial8 sky130_fd_sc_hd__buf_2
 xout_trial7 vss vss vss vddl vddl trial7 sky130_fd_sc_hd__buf_2

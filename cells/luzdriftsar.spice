@@ -4,7 +4,7 @@
 xdac top sub b7 b6 b5 b4 b3 b2 b1 b0 s1 s0 st vss dac_array
 xswitches vdd vss vrefp vrefn vin track rst trial9 trial8 trial7 trial6 trial5 trial4 trial3 trial2 trial1 trial0
 + b7 b6 b5 b4 b3 b2 b1 b0 s1 s0 st sub dac_switches
-xpreamp vdd vss vrefn top outp outn az rst ibias preamp
+xpreamp vdd vss vrefn top outp outn az rst ibias preset preamp
 xlatch vdd vss outp outn latch rst decision latch
 xbias vdd vss pd ibias bias
 xheader vdd vss pd vddl rst code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done logic_header
@@ -22,20 +22,21 @@ cclk_wire clk vss 30f $ clock pin to the logic
 * sar_ctrl in Icarus; bridges only meet the port buffers, never an analog net
 abridge_in [clk_l rst_l start_l decision_l] [clk_d rst_d start_d decision_d] logic_in
 .model logic_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
-acosim [clk_d rst_d start_d decision_d] [track_d az_d latch_d trial9_d trial8_d trial7_d trial6_d trial5_d trial4_d
-+ trial3_d trial2_d trial1_d trial0_d code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d
-+ done_d] sar_ctrl_model
+acosim [clk_d rst_d start_d decision_d] [track_d az_d latch_d preset_d trial9_d trial8_d trial7_d trial6_d trial5_d
++ trial4_d trial3_d trial2_d trial1_d trial0_d code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d
++ code0_d done_d] sar_ctrl_model
 .model sar_ctrl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_ctrl_cosim.vvp"] delay=100p
-abridge_out [track_d az_d latch_d trial9_d trial8_d trial7_d trial6_d trial5_d trial4_d trial3_d trial2_d trial1_d
-+ trial0_d code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d done_d]
-+ [track_o az_o latch_o trial9_o trial8_o trial7_o trial6_o trial5_o trial4_o trial3_o trial2_o trial1_o trial0_o
-+ code9_o code8_o code7_o code6_o code5_o code4_o code3_o code2_o code1_o code0_o done_o] logic_out
+abridge_out [track_d az_d latch_d preset_d trial9_d trial8_d trial7_d trial6_d trial5_d trial4_d trial3_d trial2_d
++ trial1_d trial0_d code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d done_d]
++ [track_o az_o latch_o preset_o trial9_o trial8_o trial7_o trial6_o trial5_o trial4_o trial3_o trial2_o trial1_o
++ trial0_o code9_o code8_o code7_o code6_o code5_o code4_o code3_o code2_o code1_o code0_o done_o] logic_out
 .model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=150p t_fall=150p)
 
 * LOGIC OUTPUT PORTS
 xout_track track_o vss vss vddl vddl track sky130_fd_sc_hd__buf_2
 xout_az az_o vss vss vddl vddl az sky130_fd_sc_hd__buf_2
 xout_latch latch_o vss vss vddl vddl latch sky130_fd_sc_hd__buf_2
+xout_preset preset_o vss vss vddl vddl preset sky130_fd_sc_hd__buf_2
 xout_trial9 trial9_o vss vss vddl vddl trial9 sky130_fd_sc_hd__buf_2
 xout_trial8 trial8_o vss vss vddl vddl trial8 sky130_fd_sc_hd__buf_2
 xout_trial7 trial7_o vss vss vddl vddl trial7 sky130_fd_sc_hd__buf_2
@@ -63,6 +64,7 @@ xout_done done_o vss vss vddl vddl done sky130_fd_sc_hd__buf_2
 ctrack_wire track vss 25f
 caz_wire az vss 15f
 clatch_wire latch vss 15f
+cpreset_wire preset vss 15f
 ctrial9_wire trial9 vss 20f
 ctrial8_wire trial8 vss 20f
 ctrial7_wire trial7 vss 20f

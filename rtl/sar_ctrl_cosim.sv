@@ -3,7 +3,7 @@
 
 module sar_ctrl_cosim (
     input  wire [3:0]  din,   // {clk, rst, start, decision}
-    output wire [23:0] dout   // {track, az, latch, trial[9:0], code[9:0], done}
+    output wire [24:0] dout   // {track, az, latch, preset, trial[9:0], code[9:0], done}
 );
 
     // d_cosim puts the first node of a SPICE vector on the most significant bit.
@@ -12,9 +12,10 @@ module sar_ctrl_cosim (
         .rst      (din[2]),
         .start    (din[1]),
         .decision (din[0]),
-        .track    (dout[23]),
-        .az       (dout[22]),
-        .latch    (dout[21]),
+        .track    (dout[24]),
+        .az       (dout[23]),
+        .latch    (dout[22]),
+        .preset   (dout[21]),
         .trial    (dout[20:11]),
         .code     (dout[10:1]),
         .done     (dout[0])

@@ -14,18 +14,18 @@ vdecision decision_a 0 pwl(0 0 900n 0 900.1n 1.8)
 ain [clk_a rst_a start_a decision_a] [clk rst start decision] to_digital
 
 * CONTROLLER
-acosim [clk rst start decision] [track az latch trial9 trial8 trial7 trial6 trial5 trial4 trial3 trial2 trial1 trial0 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done] sar_ctrl_model
+acosim [clk rst start decision] [track az latch preset trial9 trial8 trial7 trial6 trial5 trial4 trial3 trial2 trial1 trial0 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done] sar_ctrl_model
 .model sar_ctrl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_ctrl_cosim.vvp"]
 
 * OBSERVED OUTPUTS
-aout [track az latch trial9 trial8 trial0 code9 code8 code0 done] [track_a az_a latch_a trial9_a trial8_a trial0_a code9_a code8_a code0_a done_a] to_analog
+aout [track az latch preset trial9 trial8 trial0 code9 code8 code0 done] [track_a az_a latch_a preset_a trial9_a trial8_a trial0_a code9_a code8_a code0_a done_a] to_analog
 
 .control
-save track_a az_a latch_a trial9_a trial8_a trial0_a code9_a code8_a code0_a done_a
+save track_a az_a latch_a preset_a trial9_a trial8_a trial0_a code9_a code8_a code0_a done_a
 tran 0.1n 2400n
 
 * Expected times are the clock edges plus the default d_cosim output delay of 1 ns and
-* about 0.15 ns of bridge delay and ramp. A measure that fails keeps its preset of -1 and
+* about 0.15 ns of bridge delay and ramp. A measure that fails keeps its initial -1 and
 * is counted as a failure.
 let failures = 0
 let lag = 1.15e-9
@@ -36,6 +36,22 @@ meas tran track_rise when v(track_a)=0.9 rise=1
 if abs(track_rise - expected - lag) > 0.3e-9
   let failures = failures + 1
   echo "FAIL track rise after reset"
+end
+
+let expected = 100e-9
+let preset_rise = -1
+meas tran preset_rise when v(preset_a)=0.9 rise=1
+if abs(preset_rise - expected - lag) > 0.3e-9
+  let failures = failures + 1
+  echo "FAIL preset rise after reset"
+end
+
+let expected = 350e-9
+let preset_fall = -1
+meas tran preset_fall when v(preset_a)=0.9 fall=1
+if abs(preset_fall - expected - lag) > 0.3e-9
+  let failures = failures + 1
+  echo "FAIL preset fall in cycle 1"
 end
 
 let expected = 600e-9
@@ -118,6 +134,14 @@ if abs(done_rise - expected - lag) > 0.3e-9
   echo "FAIL done rise in cycle 15"
 end
 
+let expected = 2100e-9
+let preset_return = -1
+meas tran preset_return when v(preset_a)=0.9 rise=2
+if abs(preset_return - expected - lag) > 0.3e-9
+  let failures = failures + 1
+  echo "FAIL preset rise with done in cycle 15"
+end
+
 let expected = 2225e-9
 let done_fall = -1
 meas tran done_fall when v(done_a)=0.9 fall=1
@@ -131,6 +155,8 @@ meas tran latch_peak max v(latch_a) from=1980n to=2400n
 meas tran code9_level find v(code9_a) at=2350n
 meas tran code0_level find v(code0_a) at=2350n
 meas tran track_level find v(track_a) at=2350n
+meas tran preset_level find v(preset_a) at=2350n
+meas tran preset_dip min v(preset_a) from=2110n to=2400n
 if latch_peak > 0.9
   let failures = failures + 1
   echo "FAIL latch evaluates while idle"
@@ -146,6 +172,14 @@ end
 if track_level < 0.9
   let failures = failures + 1
   echo "FAIL not tracking while idle"
+end
+if preset_level < 0.9
+  let failures = failures + 1
+  echo "FAIL preset low while idle"
+end
+if preset_dip < 0.9
+  let failures = failures + 1
+  echo "FAIL preset falls after the conversion"
 end
 
 echo "cosim_failures = $&failures"

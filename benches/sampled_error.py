@@ -17,6 +17,7 @@ LOW, HIGH = 0.39, 1.41
 NODES = ["top", "xpre.cref", "vin", "vin_ext", "b7", "b6", "b5", "b4", "b3", "b2", "b1", "b0"]
 LAST_DECISION = 11 * PERIOD - 2e-9  # after the az edge, just before the edge that takes bit 0
 DRIFT_FROM = 1.5 * PERIOD  # after the az edge, once the plates have moved to the held code
+FIRST_TRIAL = 0b10_0000_0000  # held through a drift edge, top furthest from cref
 
 
 def worst_level(rows):
@@ -59,7 +60,8 @@ def deck(levels, codes, vdd, held=()):
     """The comparator and DAC under the converter's sequence around each sampling edge: track and
     az rise at cycle 14 of the conversion before, vin steps as done rises at cycle 15, az falls at
     cycle 3 and track half a cycle later. The main plates then run the trials towards the code of
-    the level, or hold that code from the first trial at the edges listed in held."""
+    the level, or hold the first trial's code to the end at the edges listed in held, so that top
+    stays furthest from cref while the floating nodes drift."""
     edges = [FIRST_EDGE + index * 16 * PERIOD for index in range(len(levels))]
     az, track, vin = [(0, vdd)], [(0, vdd)], [(0, levels[0])]
     trials = {bit: [(0, 0)] for bit in range(9, 1, -1)}
@@ -67,7 +69,8 @@ def deck(levels, codes, vdd, held=()):
         az += [(edge, vdd), (edge + 0.1e-9, 0), (edge + 11 * PERIOD, 0), (edge + 11 * PERIOD + 0.1e-9, vdd)]
         track += [(edge + PERIOD / 2, vdd), (edge + PERIOD / 2 + 0.1e-9, 0), (edge + 11 * PERIOD, 0),
                   (edge + 11 * PERIOD + 0.1e-9, vdd)]
-        for time, bit, value in trial_steps(codes[index], edge, index in held):
+        held_code = FIRST_TRIAL if index in held else codes[index]
+        for time, bit, value in trial_steps(held_code, edge, index in held):
             last = trials[bit][-1][1]
             trials[bit] += [(time, last), (time + 0.1e-9, vdd * value)]
         if index + 1 < len(levels):
@@ -211,7 +214,7 @@ def weighted(sample):
 def sequence(vrefn, lsb, worst_v):
     """Levels, each with the kind of its hold. Both full-scale steps, a step into each end from
     mid-scale and into mid-scale from each end, and a step from the far end into the level of the
-    largest plate time constant. Two edges at the ends hold their code, for the drift of the
+    largest plate time constant. Two edges at the ends hold the first trial's code, for the drift of the
     floating nodes."""
     middle = vrefn + 512.5 * lsb
     far = HIGH if worst_v < middle else LOW
@@ -274,15 +277,15 @@ def main():
         previous = level
 
     # FLOATING NODES
-    # top - cref and sub float from the sampling edge to the last decision. Their drift over a
-    # held code is taken from a cycle after the edge, once the plates have moved, and scaled to
-    # the whole hold. sub reaches the input through the terminating unit, one of the 255 main
-    # units' worth.
+    # top - cref and sub float from the sampling edge to the last decision. Their drift with the
+    # first trial's code held, top half the range from cref, is taken from a cycle after the edge,
+    # once the plates have moved, and scaled to the whole hold. sub reaches the input through the
+    # terminating unit, one of the 255 main units' worth.
     scale = LAST_DECISION / (LAST_DECISION - DRIFT_FROM)
     top_cref_drift = max(abs(holds[index]["top_cref_drift"]) for index in held) * scale / attenuation / lsb
     sub_drift = max(abs(holds[index]["sub_drift"]) for index in held) * scale / sum(UNITS) / lsb
     for index in held:
-        print(f"held code {codes[index]} at {levels[index]:.4f} V: top - cref drifts "
+        print(f"first trial held at {levels[index]:.4f} V: top - cref drifts "
               f"{holds[index]['top_cref_drift'] * 1e6:+.3f} uV, sub {holds[index]['sub_drift'] * 1e6:+.3f} uV")
     trials = [hold for hold, (_, kind) in zip(holds, plan) if kind == "trials"]
 

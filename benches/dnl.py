@@ -7,10 +7,10 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.model_params import write_parameters  # noqa: E402
 from benches.model_run import compile_model, run_model  # noqa: E402
 from measure.codes import read_transitions  # noqa: E402
 from measure.linearity import dnl_from_transitions  # noqa: E402
+from model.model_params import write_parameters  # noqa: E402
 
 # TRANSITIONS BY BISECTION
 # The model runs without comparator offset and noise, which move no static DNL, so the sample's

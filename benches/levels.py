@@ -8,10 +8,10 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches.converter import deck, run  # noqa: E402
-from benches.model_params import write_parameters  # noqa: E402
 from benches.model_run import read_rows, run_model  # noqa: E402
 from measure.codes import read_codes  # noqa: E402
 from measure.linearity import endpoint_error_lsb  # noqa: E402
+from model.model_params import write_parameters  # noqa: E402
 
 # Low and high code centres alternating, back to back with start held high, vin changed as done
 # rises. The ends swing top furthest from its auto-zero level when track starts.

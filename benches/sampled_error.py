@@ -7,7 +7,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches.converter import ROOT, signoff_file, simulate  # noqa: E402
-from benches.model_params import gate_table  # noqa: E402
+from model.model_params import gate_table  # noqa: E402
 
 PERIOD = 125e-9
 FIRST_EDGE = 4.0e-6  # after 3.8 us of track from the reset release, the settled reference

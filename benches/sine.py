@@ -4,9 +4,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.model_params import write_parameters  # noqa: E402
 from benches.model_run import run_model  # noqa: E402
 from measure.spectrum import sndr_db  # noqa: E402
+from model.model_params import write_parameters  # noqa: E402
 
 # RECORD
 # 16384 conversions hold 983 cycles, 29.999 kHz at 500 kS/s. 983 is prime, so no two samples

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from benches.levels import sampled_lsb
-from benches.model_params import attenuation
+from model.model_params import attenuation
 from benches.model_run import run_model
 from measure import dnl_from_histogram
 from model.ideal_parameters import write

@@ -3,10 +3,10 @@ from pathlib import Path
 
 import pytest
 
-from benches import model_params
-from benches.model_params import (attenuation, az_time_constant, block_deck, capacitance_matrix, check_units,
-                                  drawn_header, parse_array, parse_gate_table, plate_time_constants, restore_error)
 from cells import make_dac_array
+from model import model_params
+from model.model_params import (attenuation, az_time_constant, block_deck, capacitance_matrix, check_units,
+                                drawn_header, parse_array, parse_gate_table, plate_time_constants, restore_error)
 
 CASES = Path(__file__).parent / "cases" / "model"
 UNIT = 19.845e-15

@@ -446,7 +446,7 @@ def parameters(path, comparator, draw_units):
         offset, noise = offset_mv * 1e-3, noise_mv * 1e-3
         figures.update(offset_mv=offset_mv, noise_mv=noise_mv, offset_cpu_s=offset_seconds, noise_cpu_s=noise_seconds)
 
-    lines = ["# luzdriftsar model parameters, written by benches/model_params.py"]
+    lines = ["# luzdriftsar model parameters, written by model/model_params.py"]
     if switch:
         seeds = re.findall(r"(?im)^\s*\.option\b.*\bseed\s*=\s*(\d+)", signoff_file("HEADER").read_text())
         lines.append(f"# mismatch sample of seed {os.environ.get('SIGNOFF_SEED') or (seeds or ['unknown'])[-1]}")

@@ -154,8 +154,8 @@ reason.
 | cells | one subcircuit a file, the top level luzdriftsar.spice, and the generator of the array's schematic |
 | layout | dac_array.py, the klayout.db script that draws the DAC array, and the Magic script of the wide-halo extraction |
 | rtl | sar_ctrl and its co-simulation wrapper, with the logic's testbench |
-| model | real-number model of the converter around sar_ctrl, its driver and the logic's testbench around it |
-| benches | ngspice decks and command benches, with the model's block runs |
+| model | real-number model of the converter around sar_ctrl, its parameter extraction from block runs, its driver and the logic's testbench around it |
+| benches | ngspice decks and command benches |
 | measure | Python measurement package (end-point fit, DNL and missing codes, SNDR, code files) |
 | tests | pytest tests, test cases and planted faults |
 | flow | synthesis, OpenSTA and stock OpenROAD flow scripts for sar_ctrl |

@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches.model_run import compile_model, run_model  # noqa: E402
 from measure.codes import read_transitions  # noqa: E402
 from measure.linearity import dnl_from_transitions  # noqa: E402
-from model.model_params import write_parameters  # noqa: E402
+from model.model_params import SMALL_TRACK_SIZES, write_parameters  # noqa: E402
 
 # TRANSITIONS BY BISECTION
 # The model runs without comparator offset and noise, which move no static DNL, so the sample's
@@ -38,8 +38,10 @@ def main():
     vrefp, vrefn = float(os.environ["SIGNOFF_VREFP"]), float(os.environ["SIGNOFF_VREFN"])
     lsb = (vrefp - vrefn) / 1020
 
+    # Each model run ascends by about an LSB a level, so the sampled-error deck runs only its smallest
+    # steps, in a fifth of the full table's time, once a sample.
     parameters = folder / "model.params"
-    figures = write_parameters(parameters, comparator=False)
+    figures = write_parameters(parameters, comparator=False, track_sizes=SMALL_TRACK_SIZES)
     image = compile_model(folder / "model")
 
     # COARSE RAMP
@@ -70,7 +72,7 @@ def main():
     np.savetxt(folder / "dnl.txt", np.column_stack((TARGETS[:-1], dnl)), fmt=["%d", "%.4f"], header="code dnl_lsb")
 
     print(f"unit_sigma_pct = {figures['unit_sigma_pct']:.4f}")
-    print(f"az_tau_ns = {figures['az_tau_ns']:.3f}")
+    print(f"track_rows = {figures['track_rows']}")
     print(f"bisection_rounds = {rounds}")
     print(f"resolution_lsb = {np.max(high - low) / lsb:.4f}")
     print(f"dnl_lsb = {worst:.4f}")

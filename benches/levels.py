@@ -80,7 +80,8 @@ def main():
               f"sampled {model_sampled[index]:.4f} LSB")
 
     print(f"offset_mv = {figures['offset_mv']:.4f}")
-    print(f"az_tau_ns = {figures['az_tau_ns']:.3f}")
+    for name in ("drop_up_mv", "residue_up_mv", "drop_down_mv", "residue_down_mv"):
+        print(f"{name} = {figures[name]:.4f}")
     print(f"attenuation = {attenuation:.6f}")
     print(f"lsb_mv = {lsb * 1e3:.6f}")
     print(f"error_lsb = {endpoint_error_lsb(vin, codes, vrefn, lsb):.4f}")

@@ -32,7 +32,6 @@ module luzdriftsar_model #(
 
     real vrefp, vrefn, supply;
     real offset, noise;
-    real az_tau;              // auto-zero loop pulling top back to AZ_LEVEL, seconds
     real gate_level [$];      // vin of each row of the gate table
     real gate_ohms [$];       // eight a row, b7 first
     bit  noise_on = 1'b1;
@@ -40,11 +39,15 @@ module luzdriftsar_model #(
     real plate [0:7];         // main bottom plates, b7 first, while they track
     real plate_load [0:7];    // each plate's capacitance to all but the other main plates
     real plate_tau [0:7];     // each plate's time constant at vin_held
-    real plate_ratio [0:7];   // plate_tau / (plate_tau - az_tau)
     real tau_level;           // vin at which plate_tau was taken
     bit  tau_valid = 1'b0;
     real advanced_at;         // time of the last integration step
     real vin_held;            // vin since then, so that tracking integrates a piecewise-constant input
+    real step_vin [$];        // step of vin since the last sample, rising, V
+    real step_drop [$];       // main plates against vin at the sampling edge, V
+    real step_residue [$];    // top against AZ_LEVEL at the sampling edge, V
+    real last_sample;         // vin at the last sampling edge
+    bit  sampled = 1'b0;      // a sample taken since rst
     real residue;             // top against AZ_LEVEL at the last decision
     bit  ready = 1'b0;        // parameters read
 
@@ -114,8 +117,8 @@ module luzdriftsar_model #(
     task automatic read_parameters(input string path);
         int         file, fields, first, second, line_number;
         string      line, key, name1, name2, rest;
-        real        value, r7, r6, r5, r4, r3, r2, r1, r0;
-        bit         seen_vrefp, seen_vrefn, seen_vdd, seen_offset, seen_noise, seen_az_tau;
+        real        value, r7, r6, r5, r4, r3, r2, r1, r0, drop, shift;
+        bit         seen_vrefp, seen_vrefn, seen_vdd, seen_offset, seen_noise;
 
         for (int i = 0; i < NODES; i++)
             for (int j = 0; j < NODES; j++)
@@ -125,9 +128,11 @@ module luzdriftsar_model #(
         seen_vdd = 0;
         seen_offset = 0;
         seen_noise = 0;
-        seen_az_tau = 0;
         gate_level.delete();
         gate_ohms.delete();
+        step_vin.delete();
+        step_drop.delete();
+        step_residue.delete();
         line_number = 0;
 
         file = $fopen(path, "r");
@@ -172,6 +177,16 @@ module luzdriftsar_model #(
                         $fatal(1, "luzdriftsar_model: %s line %0d gives a gate resistance of %g Ohm: %s", path, line_number, value, line);
                     gate_ohms.push_back(value);
                 end
+            end else if (key == "step") begin
+                fields = $sscanf(line, "%s %g %g %g %s", key, value, drop, shift, rest);
+                if (fields < 4 || rest.substr(0, 0) != "#" || !(value > -2.0 && value < 2.0)
+                    || !(drop > -0.1 && drop < 0.1) || !(shift > -0.1 && shift < 0.1)
+                    || (step_vin.size() > 0 && !(value > step_vin[step_vin.size() - 1])))
+                    $fatal(1, "luzdriftsar_model: %s line %0d is not 'step STEP DROP RESIDUE' with the step rising: %s",
+                           path, line_number, line);
+                step_vin.push_back(value);
+                step_drop.push_back(drop);
+                step_residue.push_back(shift);
             end else begin
                 fields = $sscanf(line, "%s %g %s", key, value, rest);
                 if (key == "corner")
@@ -193,9 +208,6 @@ module luzdriftsar_model #(
                 end else if (key == "noise") begin
                     noise = value;
                     seen_noise = 1;
-                end else if (key == "az_tau") begin
-                    az_tau = value;
-                    seen_az_tau = 1;
                 end else if (key != "temperature") begin
                     $fatal(1, "luzdriftsar_model: %s line %0d has an unknown name: %s", path, line_number, line);
                 end
@@ -203,14 +215,14 @@ module luzdriftsar_model #(
         end
         $fclose(file);
 
-        if (!(seen_vrefp && seen_vrefn && seen_vdd && seen_offset && seen_noise && seen_az_tau))
-            $fatal(1, "luzdriftsar_model: %s lacks one of vrefp, vrefn, vdd, offset, noise, az_tau", path);
+        if (!(seen_vrefp && seen_vrefn && seen_vdd && seen_offset && seen_noise))
+            $fatal(1, "luzdriftsar_model: %s lacks one of vrefp, vrefn, vdd, offset, noise", path);
         if (!(vrefp > vrefn && supply > vrefp) || noise < 0.0)
             $fatal(1, "luzdriftsar_model: %s gives vdd %g, vrefp %g, vrefn %g, noise %g", path, supply, vrefp, vrefn, noise);
-        if (!(az_tau > 0.0 && az_tau < 1e-3))
-            $fatal(1, "luzdriftsar_model: %s gives az_tau %g s", path, az_tau);
         if (gate_level.size() < 2)
             $fatal(1, "luzdriftsar_model: %s gives %0d gate rows, at least two are needed", path, gate_level.size());
+        if (step_vin.size() < 2)
+            $fatal(1, "luzdriftsar_model: %s gives %0d step rows, at least two are needed", path, step_vin.size());
         for (int bit_node = B7; bit_node <= B0; bit_node++)
             if (capacitance[TOP][bit_node] <= 0.0)
                 $fatal(1, "luzdriftsar_model: %s gives no capacitance from top to bit %0d", path, B0 - bit_node);
@@ -257,9 +269,9 @@ module luzdriftsar_model #(
 
     // SWITCHES
     // The main bottom plates follow vin in track and sit on a reference by their trial bit
-    // otherwise. The sub-DAC plates and sub rest on vrefn in track. rst clamps every plate, top and
-    // sub to vrefn. The switches take the logic's outputs as they were at the last step, so that
-    // each step first settles the old state up to now.
+    // otherwise. The sub-DAC plates and sub rest on vrefn in track, and the auto-zero loop holds top
+    // on AZ_LEVEL. rst clamps every plate, top and sub to vrefn. The switches take the logic's
+    // outputs as they were at the last step, so that each step first settles the old state up to now.
     bit       switch_track, switch_az, switch_rst;
     bit [9:0] switch_trial;
 
@@ -275,13 +287,9 @@ module luzdriftsar_model #(
     real source_load;            // all main plates together
     real share;
 
-    // Written out for each plate, as the driven sums are. A plate as fast as the loop is moved by a
-    // millionth, so that the closed form of the track phase stays finite.
+    // written out for each plate, as the driven sums are
     `define TAKE_PLATE(i) \
-        plate_tau[i] = row_tau[8 * row + i] + share * (row_tau[8 * row + 8 + i] - row_tau[8 * row + i]); \
-        if ((plate_tau[i] > az_tau ? plate_tau[i] - az_tau : az_tau - plate_tau[i]) < 1e-6 * az_tau) \
-            plate_tau[i] = az_tau * (1.0 + 1e-6); \
-        plate_ratio[i] = plate_tau[i] / (plate_tau[i] - az_tau);
+        plate_tau[i] = row_tau[8 * row + i] + share * (row_tau[8 * row + 8 + i] - row_tau[8 * row + i]);
 
     task take_plate_constants();
         if (!(vin_held >= row_level[0] && vin_held <= row_level[rows - 1]))
@@ -299,45 +307,59 @@ module luzdriftsar_model #(
     endtask
 
     // TRACK PHASE
-    // Each tracking plate relaxes towards the held vin, D_j exp(-t / tau_j) away from it. In
-    // auto-zero the loop pulls the charge Q of top towards the charge that puts top on AZ_LEVEL,
-    // which the moving plates shift:
-    //   dQ/dt = (Q_target(t) - Q) / az_tau,   Q_target(t) = Q_final - sum_j C_j D_j exp(-t / tau_j)
-    // Over a step of constant vin this integrates in closed form,
-    //   Q(t) = Q_final + (Q(0) - Q_final) exp(-t / az_tau)
-    //          - sum_j C_j D_j tau_j / (tau_j - az_tau) (exp(-t / tau_j) - exp(-t / az_tau)),
-    // so top keeps what it has not restored when az falls, and the next conversion sees it.
-    real step_seconds, top_decay, plate_decay, distance, pushed, top_target;
-    real top_main;   // top's coupling to all main plates
+    // Each tracking plate relaxes towards the held vin, D_j exp(-t / tau_j) away from it, while
+    // top's charge follows the plates in auto-zero.
+    real step_seconds, plate_decay, distance;
 
     `define TRACK_PLATE(i) \
         distance = plate[i] - vin_held; \
         plate_decay = $exp(-step_seconds / plate_tau[i]); \
         plate[i] = vin_held + distance * plate_decay; \
-        voltage[B7 + i] = plate[i]; \
-        pushed += top_coupling[B7 + i] * distance * plate_ratio[i] * (plate_decay - top_decay);
+        voltage[B7 + i] = plate[i];
 
     task advance();
         step_seconds = ($realtime - advanced_at) * 1e-9;
         advanced_at = $realtime;
-        if (step_seconds <= 0.0 || switch_rst || !(switch_track || switch_az))
+        if (step_seconds <= 0.0 || switch_rst || !switch_track)
             return;
-        if (switch_track && !(tau_valid && tau_level == vin_held))
+        if (!(tau_valid && tau_level == vin_held))
             take_plate_constants();
 
-        top_decay = $exp(-step_seconds / az_tau);
-        pushed = 0.0;
-        if (switch_track) begin
-            `TRACK_PLATE(0) `TRACK_PLATE(1) `TRACK_PLATE(2) `TRACK_PLATE(3)
-            `TRACK_PLATE(4) `TRACK_PLATE(5) `TRACK_PLATE(6) `TRACK_PLATE(7)
-        end
-        // the target has the tracking plates on vin_held, where they end
-        if (switch_az) begin
-            top_target = node_total[TOP] * AZ_LEVEL - capacitance[TOP][SUB] * voltage[SUB] - `OTHER_SUM(top_coupling)
-                - (switch_track ? top_main * vin_held : `MAIN_SUM(top_coupling));
-            top_charge = top_target + (top_charge - top_target) * top_decay - pushed;
-        end
+        `TRACK_PLATE(0) `TRACK_PLATE(1) `TRACK_PLATE(2) `TRACK_PLATE(3)
+        `TRACK_PLATE(4) `TRACK_PLATE(5) `TRACK_PLATE(6) `TRACK_PLATE(7)
         solve_charges();
+    endtask
+
+    // SAMPLING EDGE
+    // The model's loop holds top exactly, so what the transistors leave 500 ns after a step of vin
+    // is taken from the sampled-error deck at this corner, tabulated against the step. The common
+    // mode of top and cref is still settling then and draws current through the array from the
+    // source, so the main plates sit a drop away from vin, and top - cref sits a residue away from
+    // its settled value. Both go into the charge that top keeps when az falls,
+    //   Q_top = C_top (AZ_LEVEL + residue) - sum_j C_j (V_j + drop) - sum_k C_k V_k
+    // over the main plates j and the other nodes k, which is the charge of auto-zero plus
+    // C_top residue - C_main drop. The step is vin now less vin at the last sample, taken as if it
+    // had come 500 ns before the edge also when vin moves between samples, and the first sample
+    // after rst counts as settled.
+    real top_main;   // top's coupling to all main plates
+    real sample_step, sample_share, sample_drop, sample_residue;
+    int  step_row;
+
+    task take_sample();
+        sample_step = sampled ? vin_held - last_sample : 0.0;
+        if (!(sample_step >= step_vin[0] && sample_step <= step_vin[step_vin.size() - 1]))
+            $fatal(1, "luzdriftsar_model: a step of vin of %g V lies outside the step table, %g V to %g V", sample_step,
+                   step_vin[0], step_vin[step_vin.size() - 1]);
+        step_row = 0;
+        while (step_row < step_vin.size() - 2 && sample_step > step_vin[step_row + 1])
+            step_row++;
+        sample_share = (sample_step - step_vin[step_row]) / (step_vin[step_row + 1] - step_vin[step_row]);
+        sample_drop = step_drop[step_row] + sample_share * (step_drop[step_row + 1] - step_drop[step_row]);
+        sample_residue = step_residue[step_row] + sample_share * (step_residue[step_row + 1] - step_residue[step_row]);
+
+        top_charge += node_total[TOP] * sample_residue - top_main * sample_drop;
+        last_sample = vin_held;
+        sampled = 1'b1;
     endtask
 
     task apply_switches();
@@ -354,10 +376,12 @@ module luzdriftsar_model #(
         voltage[VSS] = 0.0;
         voltage[SUBSTRATE] = 0.0;
 
-        top_forced = switch_rst;
+        top_forced = switch_rst || switch_az;
         sub_forced = switch_track || switch_rst;
         if (top_forced)
-            voltage[TOP] = vrefn;
+            voltage[TOP] = switch_rst ? vrefn : AZ_LEVEL;
+        if (switch_rst)
+            sampled = 1'b0;
         if (sub_forced)
             voltage[SUB] = vrefn;
 
@@ -371,6 +395,8 @@ module luzdriftsar_model #(
 
         // unknown logic outputs, as before the first reset, leave the switches where they are
         if (^{track, az, rst, trial} !== 1'bx) begin
+            if (switch_az && !az && !switch_rst)
+                take_sample();
             switch_track = track;
             switch_az = az;
             switch_rst = rst;
@@ -456,8 +482,8 @@ module luzdriftsar_model #(
         switch_trial = 10'd0;
         ready = 1'b1;
         update();
-        $display("luzdriftsar_model: %0d units, offset %g V, noise %g V rms%0s, az_tau %g s, %0d gate rows", unit_count,
-                 offset, noise, noise_on ? "" : " (off)", az_tau, gate_level.size());
+        $display("luzdriftsar_model: %0d units, offset %g V, noise %g V rms%0s, %0d gate rows, %0d step rows", unit_count,
+                 offset, noise, noise_on ? "" : " (off)", gate_level.size(), step_vin.size());
     end
 
 `undef DRIVEN_SUM

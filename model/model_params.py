@@ -8,8 +8,6 @@ from collections import Counter, namedtuple
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches.converter import ROOT, signoff_file, simulate  # noqa: E402
@@ -21,15 +19,6 @@ MODEL_NODES = ["top", "sub", *MAIN, *SUB, "vss", "substrate"]  # the model's ord
 MIM = UNIT.split()[0]
 UNIT_SIZE = dict(word.split("=") for word in UNIT.split()[1:])
 BLOCK_CELLS = ["dac_switches", "preamp", "latch", "bias", "ref_decap", "sky130_fd_sc_hd__buf_2"]
-SOURCE_OHMS = 2000.0  # the model's R_SOURCE
-
-# RESTORE DECK
-# The auto-zero time constant is read from benches/restore.sp, whose vin steps from 0.41 V to
-# 1.39 V and back through 2 kOhm, and whose errors are taken 400 ns after each step.
-RESTORE_SOURCE = "vinput vin_src 0 pwl(0 0.41 2u 0.41 2.005u 1.39 3u 1.39 3.005u 0.41"
-RESTORE_STEP = 0.98
-RESTORE_DELAY = 400e-9
-RESTORE_ERRORS = {"error_up_mv": 1.39, "error_down_mv": 0.41}  # and the level after each step
 
 # A unit of the kit draws sw_mm_cmim / sqrt(w l) with w and l widened by sw_cap_mim_dw, which is
 # 0.15% at 3 um. The band takes the cap corners and the spread of a 320-unit sample.
@@ -252,7 +241,7 @@ def block_figure(folder, bench, figure):
     return printed(log, folder, bench, figure), seconds
 
 
-# GATES AND AUTO-ZERO LOOP
+# GATES AND ARRAY
 
 def parse_gate_table(text, where="gate_resistance.txt"):
     """Rows (vin, [r7 .. r0]) of the switches deck's table, whose first line names its columns.
@@ -299,14 +288,6 @@ def gate_table(folder):
         sys.exit(f"error: the switches deck wrote no table: {error}")
 
 
-def restore_errors(folder):
-    """The restore deck at this corner and sample: its errors in volts by name, and the CPU seconds."""
-    if RESTORE_SOURCE not in (ROOT / "benches/restore.sp").read_text():
-        sys.exit("error: benches/restore.sp no longer steps vin as the auto-zero time constant is read from it")
-    log, seconds = simulate(Path(folder), block_deck("restore"))
-    return {name: printed(log, folder, "restore", name) * 1e-3 for name in RESTORE_ERRORS}, seconds
-
-
 def capacitance_matrix(capacitors):
     """Units and wires between the model's nodes, summed as the model sums them."""
     index = {name: number for number, name in enumerate(MODEL_NODES)}
@@ -316,50 +297,6 @@ def capacitance_matrix(capacitors):
             matrix[index[node1]][index[node2]] += farad
             matrix[index[node2]][index[node1]] += farad
     return matrix
-
-
-def plate_time_constants(matrix, ohms):
-    """Each main plate's time constant in track, as the model takes it: R_SOURCE charges every
-    plate and each gate its own."""
-    main = [MODEL_NODES.index(bit) for bit in MAIN]
-    loads = [sum(matrix[plate]) - sum(matrix[plate][other] for other in main) for plate in main]
-    return [SOURCE_OHMS * sum(loads) + gate * load for gate, load in zip(ohms, loads)]
-
-
-def restore_error(matrix, taus, az_tau, step=RESTORE_STEP, seconds=RESTORE_DELAY):
-    """Top's distance from the auto-zero level in the model, seconds after the plates set off
-    towards a vin step: sum_j C_j / C_top step az_tau / (az_tau - tau_j) (exp(-t / az_tau) - exp(-t / tau_j))."""
-    top = MODEL_NODES.index("top")
-    total = sum(matrix[top])
-    error = 0.0
-    for bit, tau in zip(MAIN, taus):
-        share = matrix[top][MODEL_NODES.index(bit)] / total
-        if abs(tau - az_tau) < 1e-6 * az_tau:
-            error += share * step * seconds / az_tau * math.exp(-seconds / az_tau)
-        else:
-            error += share * step * az_tau / (az_tau - tau) * (math.exp(-seconds / az_tau) - math.exp(-seconds / tau))
-    return error
-
-
-def az_time_constant(matrix, table, error, level):
-    """The auto-zero time constant for which the model leaves the restore deck's error at the
-    deck's instant after its step to level."""
-    levels = [row[0] for row in table]
-    if not levels[0] <= level <= levels[-1]:
-        raise ValueError(f"the gate table from {levels[0]:g} V to {levels[-1]:g} V does not hold {level:g} V")
-    ohms = [float(np.interp(level, levels, [row[1][bit] for row in table])) for bit in range(len(MAIN))]
-    taus = plate_time_constants(matrix, ohms)
-    low, high = math.log(1e-12), math.log(1e-4)
-    if not restore_error(matrix, taus, math.exp(low)) < error < restore_error(matrix, taus, math.exp(high)):
-        raise ValueError(f"a restore error of {error * 1e3:.4g} mV after the step to {level:g} V gives no "
-                         "auto-zero time constant")
-    for _ in range(100):
-        middle = (low + high) / 2
-        if restore_error(matrix, taus, math.exp(middle)) < error:
-            low = middle
-        else:
-            high = middle
-    return math.exp((low + high) / 2)
 
 
 def attenuation(capacitors):
@@ -373,7 +310,82 @@ def attenuation(capacitors):
     return (top_main * sub_total + series * sub_main) / (top_total * sub_total - series * series)
 
 
+# SAMPLING EDGE
+# Steps of vin for the sampled-error deck, in V. Each step up by one size is followed by a step
+# down by the next, so that every step lies about mid-scale, and the sizes then run back with the
+# signs turned. dnl converts ascending ramps, whose steps the smallest size covers.
+TRACK_SIZES = (1.02, 0.90, 0.78, 0.66, 0.54, 0.42, 0.30, 0.18, 0.06)
+SMALL_TRACK_SIZES = (0.06,)
+TRACK_BOUND = 0.1  # V, the model's bound on a drop or a residue
+
+
+def track_levels(sizes, low, high):
+    """vin at each sampling edge of the deck, the first held from the start so that it is settled."""
+    signs = [1 if index % 2 == 0 else -1 for index in range(len(sizes))]
+    steps = [size * sign for size, sign in zip(sizes, signs)]
+    level = round((low + high - sizes[0]) / 2, 6)
+    levels = [level]
+    for step in steps + [-step for step in reversed(steps)]:
+        level = round(level + step, 6)
+        levels.append(level)
+    if not all(low - 1e-9 <= level <= high + 1e-9 for level in levels):
+        raise ValueError(f"the track steps {sizes} leave {low:g} V to {high:g} V: {levels}")
+    return levels
+
+
+def track_rows(levels, samples, units):
+    """Rows (step, drop, residue) in V by rising step, one a sampling edge of the deck: the step of
+    vin since the edge before, the main plates' distance from the source ahead of 2 kOhm weighted
+    by their units, and top - cref against its value at the first edge, which is settled and
+    counts as a step of 0."""
+    if len(samples) != len(levels):
+        raise ValueError(f"the deck gave {len(samples)} sampling edges for {len(levels)} levels")
+
+    def drop(edge):
+        plates = sum(count * edge[f"b{7 - index}"] for index, count in enumerate(units)) / sum(units)
+        return plates - edge["vin_ext"]
+
+    first = samples[0]["at_edge"]
+    settled = first["top"] - first["xpre.cref"]
+    rows = [(0.0, drop(first), 0.0)]
+    for previous, level, sample in zip(levels, levels[1:], samples[1:]):
+        edge = sample["at_edge"]
+        rows.append((level - previous, drop(edge), edge["top"] - edge["xpre.cref"] - settled))
+    rows.sort()
+    for lower, upper in zip(rows, rows[1:]):
+        if not upper[0] - lower[0] > 1e-3:
+            raise ValueError(f"two sampling edges follow a step of {upper[0]:g} V")
+    for row in rows:
+        if not all(math.isfinite(value) for value in row) or abs(row[1]) >= TRACK_BOUND or abs(row[2]) >= TRACK_BOUND:
+            raise ValueError(f"the step of {row[0]:g} V leaves a drop of {row[1]:g} V and a residue of {row[2]:g} V")
+    return rows
+
+
+def track_table(folder, sizes=TRACK_SIZES):
+    """The sampled-error deck at this corner and sample: the rows of track_rows, the drift of
+    top - cref over the 500 ns before the first edge in V, and the run's CPU seconds."""
+    # imported here, because the sampled-error bench takes its gate table from this module
+    from benches.sampled_error import HIGH, LOW, UNITS, deck, readings
+
+    vrefn = float(environment("VREFN"))
+    lsb = (float(environment("VREFP")) - vrefn) / 1020
+    levels = track_levels(sizes, LOW, HIGH)
+    codes = [max(0, min(1023, math.floor((level - vrefn) / lsb))) for level in levels]
+    log, seconds = simulate(Path(folder), deck(levels, codes, float(environment("VDD"))))
+    samples, early = readings(log, len(levels))
+    first = samples[0]["at_edge"]
+    return track_rows(levels, samples, UNITS), first["top"] - first["xpre.cref"] - early, seconds
+
+
 # PARAMETER FILE
+
+def step_lines(rows):
+    """The parameter file's lines of the track table."""
+    note = ("   # one line a step of vin since the last sample: step, the main plates' distance from vin and "
+            "top - cref against its settled value, in V 500 ns after the step, from the sampled-error deck")
+    return [f"step {finite(step, 'step'):.4f} {finite(drop, 'drop'):.4e} {finite(residue, 'residue'):.4e}"
+            + (note if not index else "") for index, (step, drop, residue) in enumerate(rows)]
+
 
 def environment(name):
     value = os.environ.get(f"SIGNOFF_{name}")
@@ -382,17 +394,18 @@ def environment(name):
     return value
 
 
-def write_parameters(path, comparator=True, draw_units=False):
+def write_parameters(path, comparator=True, draw_units=False, track_sizes=TRACK_SIZES):
     """Writes the model's parameter file from simulations at this corner and sample, and returns
     its figures. Without comparator, offset and noise are zero. draw_units takes the array's units
-    from the kit's mismatch model with the run's seed even where the header leaves mismatch off."""
+    from the kit's mismatch model with the run's seed even where the header leaves mismatch off.
+    track_sizes are the step sizes of vin in the sampled-error deck."""
     try:
-        return parameters(path, comparator, draw_units)
+        return parameters(path, comparator, draw_units, track_sizes)
     except ValueError as error:
         sys.exit(f"error: {error}")
 
 
-def parameters(path, comparator, draw_units):
+def parameters(path, comparator, draw_units, track_sizes):
     folder = Path(environment("DIR")) / "model_params"
     conditions = {"corner": environment("CORNER"), "vdd": environment("VDD"), "vrefp": environment("VREFP"),
                   "vrefn": environment("VREFN"), "temperature": environment("TEMP")}
@@ -404,8 +417,8 @@ def parameters(path, comparator, draw_units):
 
     # BLOCK RUNS
     # The longest decks start first.
-    jobs = {"switches": lambda: gate_table(folder / "switches"),
-            "restore": lambda: restore_errors(folder / "restore"),
+    jobs = {"track": lambda: track_table(folder / "track", track_sizes),
+            "switches": lambda: gate_table(folder / "switches"),
             "caps": lambda: measured_capacitances(folder / "caps", draw_units)}
     if comparator:
         jobs["offset"] = lambda: block_figure(folder / "offset", "offset", "offset_mv")
@@ -414,7 +427,7 @@ def parameters(path, comparator, draw_units):
         results = dict(zip(jobs, pool.map(lambda job: job(), jobs.values())))
     capacitors, caps_seconds = results["caps"]
     table, switches_seconds = results["switches"]
-    errors, restore_seconds = results["restore"]
+    steps, settling, track_seconds = results["track"]
 
     units = [farad for *_, farad, kind in capacitors if kind == "unit"]
     spread_pct = 100 * statistics.stdev(units) / statistics.mean(units)
@@ -424,22 +437,12 @@ def parameters(path, comparator, draw_units):
     if not switch and spread_pct > 1e-6:
         sys.exit(f"error: the units spread by {spread_pct:.4f}% without mismatch")
 
-    # AUTO-ZERO TIME CONSTANT
-    # Read from the restore transient rather than from the loop's unity-gain frequency in az_loop.
-    # After a large step the second stage slews and then creeps, so at tt top is still a few tenths
-    # of a millivolt off 400 ns on, where the unity-gain frequency (a 14 ns time constant) would
-    # leave nothing. The time constant is the one with which the model's own step response leaves the
-    # deck's error at the deck's instant, and the slower direction is kept.
-    matrix = capacitance_matrix(capacitors)
-    az_taus = {name: az_time_constant(matrix, table, errors[name], level) for name, level in RESTORE_ERRORS.items()}
-    az_tau = max(az_taus.values())
-
     figures = {"unit_count": len(units), "unit_sigma_pct": spread_pct, "attenuation": attenuation(capacitors),
-               "az_tau_ns": az_tau * 1e9, "az_tau_up_ns": az_taus["error_up_mv"] * 1e9,
-               "az_tau_down_ns": az_taus["error_down_mv"] * 1e9,
-               "restore_up_mv": errors["error_up_mv"] * 1e3, "restore_down_mv": errors["error_down_mv"] * 1e3,
+               "track_rows": len(steps), "track_settling_mv": settling * 1e3,
+               "drop_up_mv": steps[-1][1] * 1e3, "residue_up_mv": steps[-1][2] * 1e3,
+               "drop_down_mv": steps[0][1] * 1e3, "residue_down_mv": steps[0][2] * 1e3,
                "gate_b7_max_ohm": max(row[1][0] for row in table), "gate_b0_max_ohm": max(row[1][7] for row in table),
-               "caps_cpu_s": caps_seconds, "switches_cpu_s": switches_seconds, "restore_cpu_s": restore_seconds}
+               "caps_cpu_s": caps_seconds, "switches_cpu_s": switches_seconds, "track_cpu_s": track_seconds}
     offset = noise = 0.0
     if comparator:
         (offset_mv, offset_seconds), (noise_mv, noise_seconds) = results["offset"], results["noise"]
@@ -458,7 +461,7 @@ def parameters(path, comparator, draw_units):
         lines.append(f"noise {finite(noise, 'noise'):.4e}    # V rms at the top plate, per decision")
     else:
         lines += ["offset 0   # comparator left ideal in this run", "noise 0"]
-    lines.append(f"az_tau {finite(az_tau, 'az_tau'):.4e}   # s, auto-zero loop, from the restore deck")
+    lines += step_lines(steps)
     for index, (level, ohms) in enumerate(table):
         note = "   # one line a vin level: gate resistance of b7 to b0 in ohms, from the switches deck" if not index else ""
         lines.append(f"gate {finite(level, 'gate vin'):.4f} " + " ".join(f"{finite(one, 'gate'):.6g}" for one in ohms) + note)
@@ -501,11 +504,12 @@ def print_figures(figures):
     print(f"unit_count = {figures['unit_count']}")
     print(f"unit_sigma_pct = {figures['unit_sigma_pct']:.4f}")
     print(f"attenuation = {figures['attenuation']:.6f}")
-    for name in ("offset_mv", "noise_mv", "restore_up_mv", "restore_down_mv", "az_tau_up_ns", "az_tau_down_ns",
-                 "az_tau_ns", "gate_b7_max_ohm", "gate_b0_max_ohm"):
+    print(f"track_rows = {figures['track_rows']}")
+    for name in ("offset_mv", "noise_mv", "drop_up_mv", "residue_up_mv", "drop_down_mv", "residue_down_mv",
+                 "track_settling_mv", "gate_b7_max_ohm", "gate_b0_max_ohm"):
         if name in figures:
             print(f"{name} = {figures[name]:.5g}")
-    for name in ("caps_cpu_s", "switches_cpu_s", "restore_cpu_s", "offset_cpu_s", "noise_cpu_s"):
+    for name in ("caps_cpu_s", "switches_cpu_s", "track_cpu_s", "offset_cpu_s", "noise_cpu_s"):
         if name in figures:
             print(f"{name} = {figures[name]:.2f}")
 

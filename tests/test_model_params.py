@@ -1,12 +1,15 @@
-import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 
+from benches.model_run import run_model
+from benches.sampled_error import HIGH, LOW, UNITS, readings
 from cells import make_dac_array
 from model import model_params
-from model.model_params import (attenuation, az_time_constant, block_deck, capacitance_matrix, check_units,
-                                drawn_header, parse_array, parse_gate_table, plate_time_constants, restore_error)
+from model.ideal_parameters import ideal_lines
+from model.model_params import (SMALL_TRACK_SIZES, TRACK_SIZES, attenuation, block_deck, check_units, drawn_header,
+                                parse_array, parse_gate_table, step_lines, track_levels, track_rows)
 
 CASES = Path(__file__).parent / "cases" / "model"
 UNIT = 19.845e-15
@@ -84,11 +87,10 @@ def test_offset_deck_leaves_mismatch_to_header(tmp_path, monkeypatch):
     assert f".include {model_params.ROOT / 'benches/comparator_fixture.inc'}" in lines
 
 
-@pytest.mark.parametrize("bench", ["switches", "restore"])
-def test_switches_and_restore_decks_run_as_they_stand(tmp_path, monkeypatch, bench):
+def test_switches_deck_runs_as_it_stands(tmp_path, monkeypatch):
     signoff_files(tmp_path, monkeypatch)
-    lines = block_deck(bench).split("\n")
-    stand = (model_params.ROOT / "benches" / f"{bench}.sp").read_text().split("\n")
+    lines = block_deck("switches").split("\n")
+    stand = (model_params.ROOT / "benches/switches.sp").read_text().split("\n")
     assert lines[0] == stand[0]
     assert f".include {model_params.ROOT / 'benches/comparator_fixture.inc'}" in lines
     assert [line for line in lines[3:] if not line.startswith(".include")] == \
@@ -107,11 +109,7 @@ def test_switches_deck_without_hold_leakage(tmp_path, monkeypatch):
 def test_missing_section_to_skip_fails(tmp_path, monkeypatch):
     signoff_files(tmp_path, monkeypatch)
     with pytest.raises(SystemExit, match="has no line"):
-        block_deck("restore", skip="* HOLD LEAKAGE")
-
-
-def test_restore_deck_steps_as_the_model_reads_it():
-    assert model_params.RESTORE_SOURCE in (model_params.ROOT / "benches/restore.sp").read_text()
+        block_deck("offset", skip="* HOLD LEAKAGE")
 
 
 def test_drawn_header_switches_mismatch_on(tmp_path, monkeypatch):
@@ -170,39 +168,74 @@ def test_attenuation_of_ideal_array():
     assert attenuation(ideal_capacitors()) == pytest.approx(255 * 65 / (256 * 65 - 1))
 
 
-def test_plate_time_constants_of_ideal_array():
-    # every plate charges through 2 kOhm with all 255 units, then through its own gate
-    taus = plate_time_constants(capacitance_matrix(ideal_capacitors()), [100.0] * 8)
-    assert taus == pytest.approx([(2000 * 255 + 100 * count) * UNIT for count in make_dac_array.MAIN.values()])
+# TRACK TABLE
+
+def test_full_table_steps_both_ways_about_mid_scale():
+    levels = track_levels(TRACK_SIZES, LOW, HIGH)
+    steps = np.diff(levels)
+    assert levels[:2] == pytest.approx([0.39, 1.41]) and levels[-1] == pytest.approx(0.39)
+    assert sorted(steps) == pytest.approx(sorted([*TRACK_SIZES, *(-size for size in TRACK_SIZES)]))
+    assert np.max(np.abs((np.array(levels[1:]) + levels[:-1]) / 2 - 0.9)) < 0.061
 
 
-def test_az_time_constant_returns_the_one_that_gave_the_error():
-    matrix = capacitance_matrix(ideal_capacitors())
-    table = [(0.3, [200.0] * 8), (1.5, [400.0] * 8)]
-    taus = plate_time_constants(matrix, [300.0] * 8)  # at 0.9 V
-    for az_tau in (20e-9, 50e-9, 120e-9):
-        error = restore_error(matrix, taus, az_tau)
-        assert az_time_constant(matrix, table, error, 0.9) == pytest.approx(az_tau, rel=1e-9)
+def test_small_table_steps_both_ways_at_mid_scale():
+    assert track_levels(SMALL_TRACK_SIZES, LOW, HIGH) == pytest.approx([0.87, 0.93, 0.87])
 
 
-def test_az_time_constant_of_fast_plates_is_single_pole():
-    # with the plates settled long before the instant, the error is the kick on top decaying with az_tau:
-    # step * 255 / 256 * az_tau / (az_tau - tau) * exp(-t / az_tau)
-    matrix = capacitance_matrix(ideal_capacitors())
-    table = [(0.3, [1.0] * 8), (1.5, [1.0] * 8)]
-    tau = plate_time_constants(matrix, [1.0] * 8)[0]
-    az_tau = 60e-9
-    error = 0.98 * 255 / 256 * az_tau / (az_tau - tau) * math.exp(-400e-9 / az_tau)
-    assert az_time_constant(matrix, table, error, 0.9) == pytest.approx(az_tau, rel=1e-6)
+def test_steps_beyond_the_range_fail():
+    with pytest.raises(ValueError, match="leave 0.39 V to 1.41 V"):
+        track_levels((1.2,), LOW, HIGH)
 
 
-@pytest.mark.parametrize("error, level, message", [
-    (0.0, 0.9, "gives no auto-zero time constant"),
-    (1.0, 0.9, "gives no auto-zero time constant"),
-    (1e-4, 1.6, "does not hold 1.6 V"),
+NODES = ["top", "xpre.cref", "vin", "vin_ext", "b7", "b6", "b5", "b4", "b3", "b2", "b1", "b0"]
+
+
+def edge(vin, top, b7=None, b0=None):
+    # cref at 0.8859 V, every plate on vin but b7 and b0
+    values = {"top": top, "xpre.cref": 0.8859, "vin": vin, "vin_ext": vin, **{f"b{bit}": vin for bit in range(8)}}
+    values["b7"] = vin if b7 is None else b7
+    values["b0"] = vin if b0 is None else b0
+    return values
+
+
+def echo_log(edges):
+    lines = []
+    for index, values in enumerate(edges):
+        lines.append(f"edge {index}")
+        for node in NODES:
+            for instant in ("at_edge", "plates_low", "plates_code"):
+                lines.append(f"{instant} {node} {values[node]:.6f}")
+    lines.append("settling top_cref 1e-06")
+    return "\n".join(lines)
+
+
+def test_track_rows_from_the_deck_readings():
+    # b7 carries 128 of the 255 units and b0 one
+    levels = [0.87, 0.93, 0.87]
+    samples, _ = readings(echo_log([edge(0.87, 0.8860), edge(0.93, 0.8859, b7=0.9298),
+                                    edge(0.87, 0.8862, b0=0.8955)]), 3)
+    rows = track_rows(levels, samples, UNITS)
+    assert [row[0] for row in rows] == pytest.approx([-0.06, 0.0, 0.06])
+    assert [row[1] for row in rows] == pytest.approx([0.0255 / 255, 0.0, -0.0002 * 128 / 255], abs=1e-9)
+    assert [row[2] for row in rows] == pytest.approx([0.0002, 0.0, -0.0001], abs=1e-9)
+
+
+@pytest.mark.parametrize("levels, edges, message", [
+    ([0.9, 0.96, 0.9, 0.96], [edge(0.9, 0.886)] * 4, "two sampling edges follow a step of 0.06 V"),
+    ([0.9, 0.96], [edge(0.9, 0.886)] * 3, "3 sampling edges for 2 levels"),
+    ([0.9, 0.96], [edge(0.9, 0.886), edge(0.96, 0.686)], "residue of -0.2"),
+    ([0.9, 0.96], [edge(0.9, 0.886), edge(0.96, 0.886, b7=float("nan"))], "drop of nan"),
 ])
-def test_az_time_constant_out_of_reach_fails(error, level, message):
-    matrix = capacitance_matrix(ideal_capacitors())
-    table = [(0.3, [200.0] * 8), (1.5, [400.0] * 8)]
+def test_bad_track_rows_fail(levels, edges, message):
+    samples = [{"at_edge": values} for values in edges]
     with pytest.raises(ValueError, match=message):
-        az_time_constant(matrix, table, error, level)
+        track_rows(levels, samples, UNITS)
+
+
+def test_model_reads_the_written_step_lines(tmp_path):
+    rows = [(-1.02, -3.562e-4, 1.27e-4), (0.0, 0.0, 0.0), (1.02, -3.097e-4, -6.0e-5)]
+    lines = [line for line in ideal_lines() if not line.startswith("step ")] + step_lines(rows)
+    (tmp_path / "written.params").write_text("\n".join(lines) + "\n")
+    _, codes = run_model(tmp_path / "run", tmp_path / "written.params", levels=[0.39, 1.41, 0.39])
+    assert len(codes) == 3
+    assert "3 step rows" in (tmp_path / "run" / "model.log").read_text()

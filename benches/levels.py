@@ -8,10 +8,10 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches.converter import deck, run  # noqa: E402
-from benches.model_params import write_parameters  # noqa: E402
 from benches.model_run import read_rows, run_model  # noqa: E402
 from measure.codes import read_codes  # noqa: E402
 from measure.linearity import endpoint_error_lsb  # noqa: E402
+from model.model_params import write_parameters  # noqa: E402
 
 # Low and high code centres alternating, back to back with start held high, vin changed as done
 # rises. The ends swing top furthest from its auto-zero level when track starts.
@@ -80,7 +80,8 @@ def main():
               f"sampled {model_sampled[index]:.4f} LSB")
 
     print(f"offset_mv = {figures['offset_mv']:.4f}")
-    print(f"az_tau_ns = {figures['az_tau_ns']:.3f}")
+    for name in ("drop_up_mv", "residue_up_mv", "drop_down_mv", "residue_down_mv"):
+        print(f"{name} = {figures[name]:.4f}")
     print(f"attenuation = {attenuation:.6f}")
     print(f"lsb_mv = {lsb * 1e3:.6f}")
     print(f"error_lsb = {endpoint_error_lsb(vin, codes, vrefn, lsb):.4f}")

@@ -19,7 +19,7 @@ RTL := rtl/sar_ctrl.sv
 COSIM_VVP := build/rtl/sar_ctrl_cosim.vvp
 NETLIST := build/logic/sar_ctrl.v
 
-.PHONY: all synth levels test test-logic test-gates test-cosim logic-flow logic-power logic-leakage crossings transfer-full array-halo plots clean
+.PHONY: all synth levels rails rails-tt rails-ff_hot test test-logic test-gates test-cosim logic-flow logic-power logic-leakage crossings transfer-full array-halo plots clean
 
 all: $(COSIM_VVP) $(NETLIST)
 
@@ -33,6 +33,14 @@ $(SETUP_STAMP): tools/setup.sh requirements.txt
 # CONVERTER AT TYPICAL
 levels: $(SETUP_STAMP) all
 	signoff sim signoff/luzdriftsar.toml levels --corner tt --out build/signoff/levels-tt
+
+# SUPPLY AND REFERENCE RINGING
+# vdd, vrefp and vrefn against vss and vss against the board after clock edges and the MSB
+# trial, with the run's time points and CPU, outside CI. make -j2 rails runs both corners at once.
+rails: rails-tt rails-ff_hot
+
+rails-tt rails-ff_hot: rails-%: $(SETUP_STAMP) all
+	signoff sim benches/rails.toml rails --corner $* --out build/signoff/rails-$*
 
 synth: $(NETLIST)
 

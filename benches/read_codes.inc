@@ -3,6 +3,10 @@
 * the level that vin_ext held at the sampling edge into codes.txt, and keeps the codes in codes.
 .control
 let conversions = length(edges)
+* one edge is a scalar, which cannot be indexed
+if conversions eq 1
+  let edges = vector(2) * 0 + edges
+end
 let codes = vector(conversions) * 0
 echo "# count $&conversions" > codes.txt
 let index = 0

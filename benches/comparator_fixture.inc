@@ -17,6 +17,7 @@ rpkgrp vrefp_pin vrefp_l 1
 lpkgrp vrefp_l vrefp 2n
 cpadrp vrefp 0 1p
 XDECAP vrefp vrefn vss ref_decap
+XSUPPLY vdd vss supply_decap
 
 * BIAS
 vpd pd_src 0 0

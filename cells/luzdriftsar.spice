@@ -9,14 +9,22 @@ xlatch vdd vss outp outn latch rst decision latch
 xbias vdd vss pd ibias bias
 xheader vdd vss pd vddl rst code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done logic_header
 xdecap vrefp vrefn vss ref_decap
+xsupply vdd vss supply_decap
+
+* CLOCK RECEIVER
+* A buf_2 at the pin drives the clock wire from the chip's own rail. Charged from the pin, the
+* wire's 30 fF set the whole chip ringing against the board after every clock edge, in the
+* package's common mode (about 3.4 GHz), which nothing on chip can damp. The receiver's 1.7 fF
+* excite about a twentieth of that.
+xclk_pad clk vss vss vddl vddl clk_pad sky130_fd_sc_hd__buf_2
 
 * LOGIC INPUT PORTS
 * the logic's own port buffers on vddl, as the flow places them
-xin_clk clk vss vss vddl vddl clk_l sky130_fd_sc_hd__buf_2
+xin_clk clk_pad vss vss vddl vddl clk_l sky130_fd_sc_hd__buf_2
 xin_start start vss vss vddl vddl start_l sky130_fd_sc_hd__buf_2
 xin_rst rst vss vss vddl vddl rst_l sky130_fd_sc_hd__buf_2
 xin_decision decision vss vss vddl vddl decision_l sky130_fd_sc_hd__buf_2
-cclk_wire clk vss 30f $ clock pin to the logic
+cclk_wire clk_pad vss 30f $ clock receiver to the logic
 
 * CONVERSION LOGIC
 * sar_ctrl in Icarus; bridges only meet the port buffers, never an analog net

@@ -1,4 +1,3 @@
-import math
 from dataclasses import dataclass
 
 import numpy as np
@@ -10,7 +9,7 @@ class Ringing:
     settled: float  # level over the last part of the window
     decay: float  # from the event to the last excursion beyond a tenth of the peak
     settle: float  # from the event to the last excursion beyond the absolute threshold
-    crossings: int  # crossings of the settled level before the decay time
+    crossings: int  # crossings of the settled level before the decay time, with hysteresis
     frequency: float | None  # from those crossings, None below three
 
 
@@ -86,20 +85,26 @@ def ringing(time, value, start, stop, tail, threshold):
     decay = _last_beyond(window_time, deviation, peak / 10, start) if peak > 0 else 0.0
     settle = _last_beyond(window_time, deviation, threshold, start)
 
+    # Crossings count with a hysteresis of a tenth of the peak, so that numerical noise around the
+    # settled level adds none, and each is timed where the deviation passes zero.
     early = window_time <= start + decay
-    signs = np.sign(deviation[early])
-    signs = signs[signs != 0]
-    crossings = int(np.count_nonzero(np.diff(signs)))
+    moments = []
+    state = 0
+    hysteresis = peak / 10
+    for index in np.nonzero(early)[0]:
+        sign = 1 if deviation[index] > hysteresis else -1 if deviation[index] < -hysteresis else 0
+        if not sign:
+            continue
+        if state and sign != state:
+            before = index - 1
+            while before > 0 and deviation[before] * state <= 0:
+                before -= 1
+            outer, inner = deviation[before], deviation[before + 1]
+            share = outer / (outer - inner) if outer != inner else 0.0
+            moments.append(window_time[before] + share * (window_time[before + 1] - window_time[before]))
+        state = sign
+    crossings = len(moments)
     frequency = None
     if crossings >= 3:
-        changes = np.nonzero(np.diff(np.sign(deviation[early])))[0]
-        moments = []
-        for index in changes:
-            before, after = deviation[index], deviation[index + 1]
-            if before == 0 or after == 0 or math.copysign(1, before) == math.copysign(1, after):
-                continue
-            share = before / (before - after)
-            moments.append(window_time[index] + share * (window_time[index + 1] - window_time[index]))
-        if len(moments) >= 3:
-            frequency = (len(moments) - 1) / (2 * (moments[-1] - moments[0]))
+        frequency = (crossings - 1) / (2 * (moments[-1] - moments[0]))
     return Ringing(peak, float(settled), float(decay), float(settle), crossings, frequency)

@@ -44,6 +44,17 @@ def test_slower_decay_and_lower_frequency_are_told_apart():
     assert fast.frequency / slow.frequency == pytest.approx(2, rel=0.03)
 
 
+def test_noise_around_the_settled_level_adds_no_crossing():
+    time = uneven_grid()
+    clean = damped(time, 7e-3, 3.3e9, 2e-9)
+    noisy = clean + 0.2e-3 * (-1) ** np.arange(len(time))
+    found = ringing(time, noisy, EDGE, STOP, TAIL, 1e-3)
+    reference = ringing(time, clean, EDGE, STOP, TAIL, 1e-3)
+    # the noise only moves the decay time by a cycle or two
+    assert abs(found.crossings - reference.crossings) <= 6
+    assert found.frequency == pytest.approx(3.3e9, rel=0.02)
+
+
 def test_negative_first_swing_counts_as_its_size():
     time = uneven_grid()
     found = ringing(time, damped(time, -4e-3, 3.3e9, 2e-9), EDGE, STOP, TAIL, 1e-3)

@@ -20,7 +20,7 @@ NODES = {**{port: port for port in PORTS}, "untied_substrate": "substrate"}
 MODEL_NODES = ["top", "sub", *MAIN, *SUB, "vss", "substrate"]  # the model's order
 MIM = UNIT.split()[0]
 UNIT_SIZE = dict(word.split("=") for word in UNIT.split()[1:])
-BLOCK_CELLS = ["dac_switches", "preamp", "latch", "bias", "ref_decap", "sky130_fd_sc_hd__buf_2"]
+BLOCK_CELLS = ["dac_switches", "preamp", "latch", "bias", "ref_decap", "supply_decap", "sky130_fd_sc_hd__buf_2"]
 SOURCE_OHMS = 2000.0  # the model's R_SOURCE
 
 # RESTORE DECK

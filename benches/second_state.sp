@@ -18,6 +18,7 @@ rpkgrp vrefp_pin vrefp_l 1
 lpkgrp vrefp_l vrefp 2n
 cpadrp vrefp 0 1p
 XDECAP vrefp vrefn vss ref_decap
+XSUPPLY vdd vss supply_decap
 
 * POWER-DOWN PIN, BIAS AND LOGIC RAIL
 * pd is released at 100 ns, or is low from the start in the third run (pdstart = 0).

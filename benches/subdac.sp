@@ -50,6 +50,7 @@ xdac top sub b7 b6 b5 b4 b3 b2 b1 b0 s1 s0 st vss dac_array
 xswitches vdd vss vrefp vrefn vin track rst trial9 trial8 trial7 trial6 trial5 trial4 trial3 trial2 trial1 trial0
 + b7 b6 b5 b4 b3 b2 b1 b0 s1 s0 st sub dac_switches
 xdecap vrefp vrefn vss ref_decap
+xsupply vdd vss supply_decap
 
 * TOP-PLATE HOLD
 * stands in for the auto-zero loop, which only sets the level that top starts from

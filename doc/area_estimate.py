@@ -15,7 +15,7 @@ from layout.dac_array import draw  # noqa: E402
 # FACTORS
 # Drawn area over device area, assumed: large MOS capacitors and headers tile densely, small
 # devices spend most of their area on contacts, spacing and guard rings.
-MOS_FACTOR = {"ref_decap": 1.3, "logic_header": 1.5}
+MOS_FACTOR = {"ref_decap": 1.3, "supply_decap": 1.3, "logic_header": 1.5}
 SMALL_MOS_FACTOR = 6.0
 WIRING = 1.2  # routing between blocks and the macro's ring
 
@@ -56,7 +56,7 @@ def main():
     logic = floorplan["floorplan__design__die__area"]
 
     rows = [("dac_array (drawn)", array)]
-    for cell in ("preamp", "ref_decap", "logic_header", "bias", "latch", "dac_switches"):
+    for cell in ("preamp", "ref_decap", "supply_decap", "logic_header", "bias", "latch", "dac_switches"):
         mos, mim = device_areas(cell)
         units_here = round(mim / 9.0)  # 3 um x 3 um units, such as the preamp's reference capacitor
         rows.append((cell, mos * MOS_FACTOR.get(cell, SMALL_MOS_FACTOR) + units_here * pitch))

@@ -9,7 +9,7 @@ class Ringing:
     settled: float  # level over the last part of the window
     decay: float  # from the event to the last excursion beyond a tenth of the peak
     settle: float  # from the event to the last excursion beyond the absolute threshold
-    crossings: int  # crossings of the settled level before the decay time, with hysteresis
+    crossings: int  # crossings of the settled level before the decay time
     frequency: float | None  # from those crossings, None below three
 
 
@@ -85,12 +85,13 @@ def ringing(time, value, start, stop, tail, threshold):
     decay = _last_beyond(window_time, deviation, peak / 10, start) if peak > 0 else 0.0
     settle = _last_beyond(window_time, deviation, threshold, start)
 
-    # Crossings count with a hysteresis of a tenth of the peak, so that numerical noise around the
-    # settled level adds none, and each is timed where the deviation passes zero.
+    # Crossings count up to the decay time with a hysteresis of a twentieth of the peak, so that
+    # numerical noise around the settled level adds none. Each is timed where the deviation
+    # passes zero.
     early = window_time <= start + decay
     moments = []
     state = 0
-    hysteresis = peak / 10
+    hysteresis = peak / 20
     for index in np.nonzero(early)[0]:
         sign = 1 if deviation[index] > hysteresis else -1 if deviation[index] < -hysteresis else 0
         if not sign:

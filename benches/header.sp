@@ -21,10 +21,12 @@ xbpd pd_in 0 0 vdd_drive vdd_drive pd sky130_fd_sc_hd__buf_2
 
 * DEVICE UNDER TEST
 xheader vdd vss pd vddl rst code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done logic_header
+xsupply vdd vss supply_decap
 
 * LOGIC ON VDDL
 * Port buffers as in the converter, with the logic's outputs low as in reset. The logic itself
 * is its leakage as a resistor, as the power-down bench represents it (1.55 uW at 1.95 V).
+xclk_pad vss vss vss vddl vddl clk_pad sky130_fd_sc_hd__buf_2
 xin_clk vss vss vss vddl vddl clk_l sky130_fd_sc_hd__buf_2
 xin_start vss vss vss vddl vddl start_l sky130_fd_sc_hd__buf_2
 xin_rst rst vss vss vddl vddl rst_l sky130_fd_sc_hd__buf_2

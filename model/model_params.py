@@ -18,7 +18,7 @@ NODES = {**{port: port for port in PORTS}, "untied_substrate": "substrate"}
 MODEL_NODES = ["top", "sub", *MAIN, *SUB, "vss", "substrate"]  # the model's order
 MIM = UNIT.split()[0]
 UNIT_SIZE = dict(word.split("=") for word in UNIT.split()[1:])
-BLOCK_CELLS = ["dac_switches", "preamp", "latch", "bias", "ref_decap", "sky130_fd_sc_hd__buf_2"]
+BLOCK_CELLS = ["dac_switches", "preamp", "latch", "bias", "ref_decap", "supply_decap", "sky130_fd_sc_hd__buf_2"]
 
 # A unit of the kit draws sw_mm_cmim / sqrt(w l) with w and l widened by sw_cap_mim_dw, which is
 # 0.15% at 3 um. The band takes the cap corners and the spread of a 320-unit sample.

@@ -7,7 +7,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches.converter import ROOT, signoff_file, simulate  # noqa: E402
-from benches.model_params import gate_table  # noqa: E402
+from model.model_params import gate_table  # noqa: E402
 
 PERIOD = 125e-9
 FIRST_EDGE = 4.0e-6  # after 3.8 us of track from the reset release, the settled reference
@@ -18,6 +18,7 @@ LOW, HIGH = 0.39, 1.41
 NODES = ["top", "xpre.cref", "vin", "vin_ext", "b7", "b6", "b5", "b4", "b3", "b2", "b1", "b0"]
 LAST_DECISION = 11 * PERIOD - 2e-9  # after the az edge, just before the edge that takes bit 0
 DRIFT_FROM = 1.5 * PERIOD  # after the az edge, once the plates have moved to the held code
+FIRST_TRIAL = 0b10_0000_0000  # held through a drift edge, top furthest from cref
 
 
 def worst_level(rows):
@@ -56,28 +57,31 @@ def trial_steps(code, edge, held=False):
     return steps
 
 
-def deck(levels, codes, vdd, held=()):
+def deck(levels, codes, vdd, held=(), early=()):
     """The comparator and DAC under the converter's sequence around each sampling edge: track and
-    az rise at cycle 14 of the conversion before, vin steps as done and preset rise at cycle 15,
-    preset falls at cycle 1, az falls at cycle 3 and track half a cycle later. Before the first
-    edge the logic idles with preset high. The main plates then run the trials towards the code of
-    the level, or hold that code from the first trial at the edges listed in held."""
+    az and preset rise at cycle 14 of the conversion before, vin steps as done rises at cycle 15
+    (or a cycle earlier, at cycle 14.25, at the edges listed in early), preset falls at cycle 1, az
+    falls at cycle 3 and track half a cycle later. Before the first edge the logic idles with
+    preset high. The main plates then run the trials towards the code of the level, or hold the
+    first trial's code to the end at the edges listed in held, so that top stays furthest from
+    cref while the floating nodes drift."""
     edges = [FIRST_EDGE + index * 16 * PERIOD for index in range(len(levels))]
     az, track, vin = [(0, vdd)], [(0, vdd)], [(0, levels[0])]
     preset = [(0, 0), (RESET_RELEASE, 0), (RESET_RELEASE + 0.1e-9, vdd)]
     trials = {bit: [(0, 0)] for bit in range(9, 1, -1)}
     for index, edge in enumerate(edges):
         if index:
-            preset += [(edge - 4 * PERIOD, 0), (edge - 4 * PERIOD + 0.1e-9, vdd)]
+            preset += [(edge - 5 * PERIOD, 0), (edge - 5 * PERIOD + 0.1e-9, vdd)]
         preset += [(edge - 2 * PERIOD, vdd), (edge - 2 * PERIOD + 0.1e-9, 0)]
         az += [(edge, vdd), (edge + 0.1e-9, 0), (edge + 11 * PERIOD, 0), (edge + 11 * PERIOD + 0.1e-9, vdd)]
         track += [(edge + PERIOD / 2, vdd), (edge + PERIOD / 2 + 0.1e-9, 0), (edge + 11 * PERIOD, 0),
                   (edge + 11 * PERIOD + 0.1e-9, vdd)]
-        for time, bit, value in trial_steps(codes[index], edge, index in held):
+        held_code = FIRST_TRIAL if index in held else codes[index]
+        for time, bit, value in trial_steps(held_code, edge, index in held):
             last = trials[bit][-1][1]
             trials[bit] += [(time, last), (time + 0.1e-9, vdd * value)]
         if index + 1 < len(levels):
-            change = edge + 12 * PERIOD
+            change = edge + (11.25 if index + 1 in early else 12) * PERIOD
             vin += [(change, levels[index]), (change + 5e-9, levels[index + 1])]
     stop = edges[-1] + 11 * PERIOD
 
@@ -219,13 +223,14 @@ def weighted(sample):
 def sequence(vrefn, lsb, worst_v):
     """Levels, each with the kind of its hold. Both full-scale steps, a step into each end from
     mid-scale and into mid-scale from each end, and a step from the far end into the level of the
-    largest plate time constant. Two edges at the ends hold their code, for the drift of the
-    floating nodes."""
+    largest plate time constant. Two edges at the ends hold the first trial's code, for the drift
+    of the floating nodes, and two take full-scale steps early, in cycle 14 of the conversion
+    before, which the pin table allows."""
     middle = vrefn + 512.5 * lsb
     far = HIGH if worst_v < middle else LOW
     return [(LOW, "trials"), (HIGH, "trials"), (LOW, "trials"), (middle, "trials"), (HIGH, "trials"),
-            (middle, "trials"), (LOW, "trials"), (LOW, "held"), (HIGH, "held"), (far, "trials"),
-            (worst_v, "trials"), (worst_v, "trials")]
+            (middle, "trials"), (LOW, "trials"), (LOW, "held"), (HIGH, "held"), (LOW, "early"),
+            (HIGH, "early"), (far, "trials"), (worst_v, "trials"), (worst_v, "trials")]
 
 
 def main():
@@ -239,9 +244,10 @@ def main():
     plan = sequence(vrefn, lsb, worst_v)
     levels = [level for level, _ in plan]
     held = [index for index, (_, kind) in enumerate(plan) if kind == "held"]
+    early_steps = [index for index, (_, kind) in enumerate(plan) if kind == "early"]
     codes = [int(np.clip(np.floor((level - vrefn) / lsb), 0, 1023)) for level in levels]
 
-    log, seconds = simulate(folder / "transient", deck(levels, codes, vdd, held))
+    log, seconds = simulate(folder / "transient", deck(levels, codes, vdd, held, early_steps))
     samples, early = readings(log, len(levels))
     holds = windows(log, len(levels))
 
@@ -282,17 +288,17 @@ def main():
         previous = level
 
     # FLOATING NODES
-    # top - cref and sub float from the sampling edge to the last decision. Their drift over a
-    # held code is taken from a cycle after the edge, once the plates have moved, and scaled to
-    # the whole hold. sub reaches the input through the terminating unit, one of the 255 main
-    # units' worth.
+    # top - cref and sub float from the sampling edge to the last decision. Their drift with the
+    # first trial's code held, top half the range from cref, is taken from a cycle after the edge,
+    # once the plates have moved, and scaled to the whole hold. sub reaches the input through the
+    # terminating unit, one of the 255 main units' worth.
     scale = LAST_DECISION / (LAST_DECISION - DRIFT_FROM)
     top_cref_drift = max(abs(holds[index]["top_cref_drift"]) for index in held) * scale / attenuation / lsb
     sub_drift = max(abs(holds[index]["sub_drift"]) for index in held) * scale / sum(UNITS) / lsb
     for index in held:
-        print(f"held code {codes[index]} at {levels[index]:.4f} V: top - cref drifts "
+        print(f"first trial held at {levels[index]:.4f} V: top - cref drifts "
               f"{holds[index]['top_cref_drift'] * 1e6:+.3f} uV, sub {holds[index]['sub_drift'] * 1e6:+.3f} uV")
-    trials = [hold for hold, (_, kind) in zip(holds, plan) if kind == "trials"]
+    trials = [hold for hold, (_, kind) in zip(holds, plan) if kind != "held"]
 
     print(f"worst_level_v = {worst_v:.4f}")
     print(f"plate_tau_max_ns = {tau_ns:.4f}")

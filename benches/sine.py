@@ -4,9 +4,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.model_params import write_parameters  # noqa: E402
 from benches.model_run import run_model  # noqa: E402
 from measure.spectrum import sndr_db  # noqa: E402
+from model.model_params import write_parameters  # noqa: E402
 
 # RECORD
 # 16384 conversions hold 983 cycles, 29.999 kHz at 500 kS/s. 983 is prime, so no two samples
@@ -40,7 +40,8 @@ def main():
     print(f"unit_sigma_pct = {figures['unit_sigma_pct']:.4f}")
     print(f"offset_mv = {figures['offset_mv']:.4f}")
     print(f"noise_mv = {figures['noise_mv']:.4f}")
-    print(f"az_tau_ns = {figures['az_tau_ns']:.3f}")
+    print(f"drop_down_mv = {figures['drop_down_mv']:.4f}")
+    print(f"residue_down_mv = {figures['residue_down_mv']:.4f}")
     print(f"frequency_khz = {frequency / 1e3:.3f}")
     print(f"codes_hit = {len(set(codes.tolist()))}")
     print(f"sndr_db = {sndr_db(codes, CYCLES):.3f}")

@@ -125,12 +125,17 @@ XKP outp outp outn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 XKN outn outn outp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XKP
 
 * PRESET
-* In cycles 15 and 0 top and cref are held at vres, so the replica takes the charge of vin's
-* step and the loop is left only the few millivolts between vres and the auto-zero level.
-* vres copies the vcm divider at 32 times its width and is biased only while preset is high.
+* While the logic idles and in cycles 14, 15 and 0, top and cref are held at vres, so the replica
+* takes the charge of vin's step and the loop is left only the few millivolts between vres and
+* the auto-zero level. vres copies the vcm divider at 32 times its width and is biased only while
+* preset is high. Between presets the keeper holds vres near mid-rail, because a floating vres fell
+* to 0.08 V at ff_hot and the off switches then leaked onto top and cref in the trials.
 XQE vres_top presetb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ enable, hvt for the power-down leakage, wide so it drops little of the replica's 40 uA
 XQU vres vres vres_top vres_top sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 32 times XMV1, so vres sits where vcm does; 16 times left vres 7 mV off at release at ss_cold
 XQD vss vss vres vres sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 32 times XMV2, own well as XMV2
+XKE vres_keep rstp vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeper enable, off in reset as XMV0
+XKU vres vres vres_keep vres_keep sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeper, the size of XMV1, about 1 uA
+XKD vss vss vres vres sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeper, matches XKU
 XPTN top presetp vres vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt to conduct at mid-rail at ss_cold; at l=0.15 its leakage in the trials moved top - cref by 0.095 LSB at ff_hot
 XPTP top presetb vres vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twice the auto-zero pfet, longer for the same reason
 XPCN cref presetp vres vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XPTN, so both sides take the same charge at release

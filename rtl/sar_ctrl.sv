@@ -49,17 +49,17 @@ module sar_ctrl (
     // PHASE OUTPUTS
     logic next_hold;       // sampling or trials in the next cycle
     logic next_evaluate;   // trials in the next cycle
-    logic next_preset;     // idle, or cycle 15 or 0 next
+    logic next_preset;     // idle, or cycle 14, 15 or 0 next
     logic track_late;      // az delayed to the falling edge
     logic latch_enable;
 
     assign next_hold     = next_busy && next_cycle >= SAMPLE_CYCLE && next_cycle <= LAST_TRIAL;
     assign next_evaluate = next_busy && next_cycle >= FIRST_TRIAL && next_cycle <= LAST_TRIAL;
 
-    // Preset holds top and cref on the preamplifier's replica divider while idle and from done to
-    // the edge into cycle 1, so the replica takes the kick of vin's step and auto-zero only has a
-    // few millivolts left to settle before az falls.
-    assign next_preset = !next_busy || next_cycle == DONE_CYCLE || next_cycle == 4'd0;
+    // Preset holds top and cref on the preamplifier's replica divider while idle and from the last
+    // decision to the edge into cycle 1, so the replica takes the kick of vin's step, which may come
+    // as early as cycle 14, and auto-zero only has a few millivolts left to settle before az falls.
+    assign next_preset = !next_busy || next_cycle > LAST_TRIAL || next_cycle == 4'd0;
 
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin

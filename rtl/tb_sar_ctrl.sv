@@ -108,7 +108,7 @@ module tb_sar_ctrl;
             exp_track_high = !(cycle >= 4 && cycle <= 13);
             exp_track_low  = exp_az;
             exp_latch_low  = cycle >= 4 && cycle <= 13;
-            exp_preset     = cycle == 0 || cycle == 15;
+            exp_preset     = cycle == 0 || cycle >= 14;
             exp_code       = cycle >= 14 ? value : last_code;
 
             #(PROBE);

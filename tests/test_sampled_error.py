@@ -130,3 +130,5 @@ def test_sequence_holds_both_full_scale_steps_and_a_step_into_each_end_from_mid_
         assert step in steps
     assert [level for level, kind in plan if kind == "held"] == [LOW, HIGH]
     assert levels[-1] == 0.85 and levels[-2] == 0.85 and levels[-3] == HIGH
+    early = [index for index, (_, kind) in enumerate(plan) if kind == "early"]
+    assert sorted((levels[index - 1], levels[index]) for index in early) == [(LOW, HIGH), (HIGH, LOW)]

@@ -134,12 +134,12 @@ if abs(done_rise - expected - lag) > 0.3e-9
   echo "FAIL done rise in cycle 15"
 end
 
-let expected = 2100e-9
+let expected = 1975e-9
 let preset_return = -1
 meas tran preset_return when v(preset_a)=0.9 rise=2
 if abs(preset_return - expected - lag) > 0.3e-9
   let failures = failures + 1
-  echo "FAIL preset rise with done in cycle 15"
+  echo "FAIL preset rise with the last decision in cycle 14"
 end
 
 let expected = 2225e-9
@@ -156,7 +156,7 @@ meas tran code9_level find v(code9_a) at=2350n
 meas tran code0_level find v(code0_a) at=2350n
 meas tran track_level find v(track_a) at=2350n
 meas tran preset_level find v(preset_a) at=2350n
-meas tran preset_dip min v(preset_a) from=2110n to=2400n
+meas tran preset_dip min v(preset_a) from=1985n to=2400n
 if latch_peak > 0.9
   let failures = failures + 1
   echo "FAIL latch evaluates while idle"

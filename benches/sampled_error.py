@@ -164,7 +164,7 @@ while index < length(edges)
   echo "window sub_drift $&value"
   let index = index + 1
 end
-let early = {FIRST_EDGE} - 500n
+let early = {FIRST_EDGE - PERIOD}
 meas tran early_top find v(top) at=$&early
 meas tran early_cref find v(xpre.cref) at=$&early
 let early_difference = early_top - early_cref
@@ -303,6 +303,7 @@ def main():
     print(f"worst_level_v = {worst_v:.4f}")
     print(f"plate_tau_max_ns = {tau_ns:.4f}")
     print(f"attenuation = {attenuation:.5f}")
+    # top - cref a cycle before the first edge, 125 ns after the preset let go, against its value at the edge
     print(f"settling_lsb = {abs(settled - early) / attenuation / lsb:.4f}")
     print(f"transient_cpu_s = {seconds:.1f}")
     for name, value in worst.items():

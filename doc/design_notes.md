@@ -801,3 +801,50 @@ ran side by side on the eight cores, so each wall time bounds its CPU time from 
 
 Outside CI, `sim subdac tt` took 54 s of CPU (user time) and the 90 offset runs 54 CPU minutes
 (`time`, 7 runs side by side).
+
+## Fifth release
+
+### Sampled error of full-scale steps and the preset
+- `sampled_error` now makes both full-scale steps, steps into each end from mid-scale and back,
+  two early full-scale steps in cycle 14, and runs the real trial sequence. On the fourth
+  release's netlists it read 0.496 LSB at tt and 1.013 LSB at ss_cold (`sim sampled_error`, commit
+  fe25c6a), so the row had held only for the steps the bench picked. The drop across the 2 kOhm
+  source came from the output common mode ringing back after the kick (top fell to 0.07 V at tt
+  and still moved at -30 mV/us at the sampling edge).
+- Attempt 1 (on a copy): 1 pF from each output to the common-mode sense node. 0.83 LSB at tt,
+  worse. Not kept.
+- Attempt 2 (on a copy): top and cref preset to a 16x replica of the vcm divider in cycle 0
+  only. 0.360 LSB at tt, 0.797 LSB at ss_cold, because the loop had already taken the kick in
+  cycle 15.
+- Attempt 3: preset in idle and cycles 14, 15 and 0 to a 32x replica (about 35 uA while on),
+  with lvt switches of l=0.35 (nfet) and l=0.5 (pfet), and a 1x keeper on vres. The change was
+  reviewed before it was built (doc/design_review.rst, P1 to P5). At l=0.15 the off switches'
+  leakage read 0.095 LSB of drift at ff_hot. Results on commit 16a3603 (`sim sampled_error`,
+  crossings through benches/crossings.toml): 0.057 LSB at tt, 0.156 LSB at ss_cold, 0.033 LSB at
+  ff_hot, 0.042 LSB with ff at 1.7 V, 0.032 LSB with ss and passives low, 0.119 LSB with ff and
+  passives high; three mismatch samples 0.205 LSB worst at ss_cold. The drift of the floating
+  nodes is at most 0.019 LSB.
+- The MSB trial is loaded with the sampling edge. With the old timing top fell to -0.147 V at
+  ff, 1.7 V, 70 C (`sampled_error` on a copy with the MSB at cycle 4); now its lowest level is
+  0.27 V there, 0.21 V at tt and 0.13 V at ss_cold.
+- vin's current in power-down (`sim switches`): -0.008 nA at 0.39 V and 0.013 nA at 1.41 V at
+  ff_hot, -0.007 nA and 1.67 nA with ff at 1.7 V and 70 C.
+
+### Supply ringing and CPU time
+- The rails bench (`make rails`) reads the ringing of vdd, vrefp and vrefn against vss and of vss
+  against the board. The chip-against-board mode (3.3 GHz) cannot be damped on chip. The clock
+  pin's wire is now charged from the chip's rail through a buf_2 receiver, vdd has 51 pF behind
+  4.8 Ohm of poly (cells/supply_decap.spice), and the references sit behind 4 Ohm, because the
+  kit's MOS models carry no channel resistance. vss bounce after a clock edge fell from 7.5 mV to
+  0.4 mV at tt, and the supply's ring after the MSB trial from 9.4 mV to 3.2 mV. The one-conversion
+  deck took 12,428 time points instead of 22,584 at tt, and 29% to 46% less CPU in eight
+  side-by-side pairs (median 38%), so the one-third target holds in six of the eight pairs.
+- The model takes the source drop and the top-plate residue from the sampled-error deck at its
+  corner, tabulated against the step. model_sampled_agreement read 0.037, 0.067 and 0.030 LSB at
+  tt, ss_cold and ff_hot before the preset was merged (commit ad0d23d), and 0.304 LSB at tt on a
+  copy without the track phase, which misses the row of 0.1 LSB.
+
+### Not run before this release's CI
+The whole-converter benches (levels, transfer, wakeup, active, powerdown) were not rerun on the
+merged netlist with the preset and the keeper at every corner, and `make crossings` and levels at
+the three crossings were not run. Active power is estimated at about 145 uW by calculation.

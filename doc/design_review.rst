@@ -308,3 +308,81 @@ The table keeps each fault with its repair in the fourth release.
        with the run's seed. The mid-scale step error is divided by a quarter of b0, and the notes' wording
        is corrected.
      - ``dnl`` and ``sine`` at every corner, ``array``, tests/test_measure.py.
+
+Review of the fourth release
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Full-scale steps 500 ns before the sampling edge: 0.497 LSB at tt, 1.01 LSB at ss_cold.
+     - serious
+     - Preset of top and cref to a replica of the vcm divider in idle and cycles 14 to 0.
+     - ``sampled_error`` and its mismatch row at every corner, benches/crossings.toml.
+   * - F2
+     - top fell to -0.12 V at ff, 1.7 V, 70 C before the first trial.
+     - serious
+     - The MSB trial is loaded with the sampling edge.
+     - ``sampled_error`` prints top's lowest and highest level.
+   * - F3
+     - The model had no source drop, and its agreement row could not fail.
+     - serious
+     - Drop and residue tabulated from the sampled-error deck; row held to 0.1 LSB.
+     - ``levels``; a copy without the track phase read 0.304 LSB.
+   * - F4
+     - hold_leakage read driven nodes.
+     - moderate
+     - Row float_drift on top - cref and sub with the first trial held.
+     - ``sampled_error`` and its mismatch row.
+   * - F5
+     - vin's power-down current was not given.
+     - minor
+     - ``switches`` prints it at both ends of the range.
+     - ``switches`` at ff_hot and with ff at 1.7 V.
+
+Review of the preset
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - vres floated to 0.08 V at ff_hot between presets, and the off switches leaked onto top
+       - cref (0.095 LSB, 0.119 LSB in a mismatch sample).
+     - serious
+     - A 1x keeper on vres and longer switch channels.
+     - ``float_drift`` and ``float_drift_mismatch``.
+   * - P2
+     - A vin step in cycle 14 reached the plates before the preset (0.268 LSB in a mismatch
+       sample with ff and passives high).
+     - serious
+     - Preset from the edge into cycle 14.
+     - ``sampled_error`` with two early full-scale steps.
+   * - P3
+     - Benches instantiated the preamplifier without the preset port.
+     - moderate
+     - Every deck drives preset; offset follows the converter's sequence.
+     - Every block bench.
+   * - P4
+     - The replica draws about 35 uA while idle.
+     - minor
+     - Idle current to be given in the datasheet.
+     - Not yet in the datasheet.
+   * - P5
+     - Proposal text gave vcm and the replica current inaccurately.
+     - minor
+     - Corrected in the design notes.
+     - None.

@@ -48,7 +48,7 @@ Corners are tt, ss_cold and ff_hot unless a row says otherwise.
 | DNL, 50 fixed-seed mismatch instances a corner, transitions by bisection to 0.008 LSB | at most 0.8 LSB | 0.281 LSB at tt and ss_cold, 0.297 LSB at ff_hot | ff_hot | CI 0eb5aba | model, extracted array | met |
 | missing codes, same instances | none | none | | CI 0eb5aba | model, extracted array | met |
 | model against transistor codes on the levels | at most 2 LSB | 0 LSB at every corner | | CI 0eb5aba | model, schematic, extracted array | met |
-| sampled value, model against transistors on the levels (own row) | at most 0.5 LSB | 0.302 LSB at tt, 0.298 LSB at ss_cold, 0.077 LSB at ff_hot | tt | CI 0eb5aba | model, schematic, extracted array | met |
+| sampled value, model against transistors on the levels (own row) | at most 0.1 LSB | 0.037 LSB at tt, 0.067 LSB at ss_cold, 0.030 LSB at ff_hot | ss_cold | `sim levels` on commit ad0d23d, before the preset | model, schematic, extracted array | met then, not rerun with the preset |
 | logic bench around the model, failures | none | none | | CI 0eb5aba | Icarus, RTL | met |
 | logic reset test, unknown outputs | none | none | | CI 0eb5aba | Icarus, RTL | met |
 | logic setup slack, slow and fast corners, 5% derate | at least 0 ns | 24.02 ns (slow) | | CI 0eb5aba | stock flow, routed | met |
@@ -65,9 +65,9 @@ Corners are tt, ss_cold and ff_hot unless a row says otherwise.
 | bias start-up | at most 1 us | 0.20 us at tt, 0.41 us at ss_cold, 0.12 us at ff_hot | ss_cold | CI 0eb5aba | schematic | met |
 | power-down current, 1.9 V, 70 C | at most 100 nA (stretch 20 nA) | 10.0 nA (vdd 7.97 nA, vrefp 1.23 nA, vrefn 0.82 nA) | ff_hot | CI 0eb5aba | schematic, extracted array, fast Liberty | met, stretch met |
 | active power at 500 kS/s | at most 150 uW | 129.6 uW (analog 114.4 uW, logic 15.3 uW) | tt | CI 0eb5aba | schematic, extracted array, OpenSTA | met |
-| sampled error at the sampling edge, steps into mid-scale and into the slowest plate's level (own row) | at most 0.25 LSB | 0.247 LSB at tt, 0.245 LSB at ss_cold, 0.027 LSB at ff_hot; 0.340 LSB with ff, 1.9 V, 70 C and passives high | tt; ff passives high among the crossings | CI 3a8bf4f; make crossings on commit 81c52aa | schematic, extracted array | met at the corners, missed at one crossing (listed) |
+| sampled error at the sampling edge, full-scale steps both ways and early, steps into each end (own row) | at most 0.25 LSB | 0.057 LSB at tt, 0.156 LSB at ss_cold, 0.033 LSB at ff_hot; 0.119 LSB with ff, 1.9 V, 70 C and passives high; 0.205 LSB worst of three mismatch samples at ss_cold | ss_cold | `sim sampled_error` on commit 16a3603 | schematic, extracted array | met |
 | top - cref part of the sampled error, the former restore target (own target) | at most 0.098 mV | 0.032 mV at tt, 0.052 mV at ss_cold, 0.045 mV at ff_hot; 0.079 mV with ff and passives high | ff passives high | as above | schematic, extracted array | met |
-| sampling gates' leakage onto the held plates in the trials (own row) | at most 0.1 LSB | 5.4e-6 LSB at most; 2.8e-4 LSB with ff at 1.7 V and 70 C | ff, 1.7 V, 70 C | CI 0eb5aba; make crossings | schematic, extracted array | met |
+| drift of top - cref and sub from the sampling edge to the last decision, first trial held (own row) | at most 0.1 LSB | 0.017 LSB at tt, 0.014 LSB at ss_cold, 0.003 LSB at ff_hot, 0.019 LSB with ss and passives low | ss, passives low | `sim sampled_error` on commit 16a3603 | schematic, extracted array | met |
 | largest gate resistance of b7 over 0.39 V to 1.41 V | printed | 456 Ohm at tt, 1,009 Ohm at ss_cold, 327 Ohm at ff_hot; largest plate time constant 3.5 ns | ss_cold | CI 0eb5aba | schematic | printed |
 | preamplifier leaves its second operating point (own row) | within 20 mV | -0.002 mV at ss_cold, 0 mV elsewhere | ss_cold | CI 0eb5aba; make crossings | schematic, extracted array | met |
 | output common-mode loop phase margin, az high (own row) | at least 60 deg | 68.2 deg at tt, 74.0 deg at ss_cold, 63.4 deg at ff_hot | ff_hot | CI 0eb5aba; make crossings | schematic, extracted array | met |
@@ -86,9 +86,10 @@ comparator's offset and noise from the offset and noise decks. The three planted
 converter (a sub-DAC without its termination, the two smallest main bits swapped, and the sample
 cycle one cycle early in the logic) each fail their row in CI 0eb5aba.
 
-The sampled-error row misses with ff, 1.9 V, 70 C and passives high, a crossing outside the
-sign-off run, after three recorded attempts (doc/design_notes.md). It is listed in
-`signoff/pending`.
+The fifth release presets top and cref to a replica of the vcm divider while the converter idles
+and in cycles 14, 15 and 0, loads the MSB trial with the sampling edge, and decouples the supply
+on chip. Its figures in the rows above name their runs; the rows not named there were last run
+on the fourth release (doc/design_notes.md, Fifth release, lists what was not rerun).
 
 The drawn array alone (`signoff run signoff/dac_array.toml` in CI 0eb5aba, extracted):
 

@@ -19,7 +19,7 @@ BENCHES = [
     ("az_loop", ["phase_margin_deg"], 0),
     ("cm_loop", ["cm_pm_az_deg", "cm_pm_trial_deg"], 0),
     ("noise", ["noise_mv", "noise_trial_mv", "noise_sampled_mv", "noise_latch_mv", "trial_gain"], 0),
-    ("switches", ["r_b7_max_ohm", "r_b7_max_at_v", "tau_max_ns", "leak_na", "hold_error_lsb"], 0),
+    ("switches", ["r_b7_max_ohm", "r_b7_max_at_v", "tau_max_ns", "leak_na", "vin_pd_low_na", "vin_pd_high_na"], 0),
     ("sampled_error", ["error_lsb", "full_scale_error_lsb", "plates_lsb", "array_input_lsb", "top_cref_lsb", "top_cref_mv",
                        "top_min_v", "top_max_v", "top_cref_drift_lsb", "sub_drift_lsb", "drift_lsb"], 0),
     ("offset", ["offset_mv", "offset_gain"], 3),

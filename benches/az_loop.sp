@@ -7,7 +7,7 @@ vrst rst_src 0 0
 vtrack track_src 0 {vdd}
 vtrial trial_src 0 0
 vlatch latch_src 0 0
-vpreset preset_src 0 0 $ preset low, as in cycles 1 to 14
+vpreset preset_src 0 0 $ preset low, as in cycles 1 to 13
 XBP preset_src vss vss vdd vdd preset sky130_fd_sc_hd__buf_2
 XBA az_src vss vss vdd vdd az sky130_fd_sc_hd__buf_2
 XBR rst_src vss vss vdd vdd rst sky130_fd_sc_hd__buf_2

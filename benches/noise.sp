@@ -13,7 +13,7 @@ comparator input-referred noise with auto-zero
 vaz az_src 0 {vdd}
 vrst rst_src 0 0
 vlatch latch_src 0 pwl(0 0 1n 0 1.1n {vdd})
-vpreset preset_src 0 0 $ preset low, as in cycles 1 to 14
+vpreset preset_src 0 0 $ preset low, as in cycles 1 to 13
 XBP preset_src vss vss vdd vdd preset sky130_fd_sc_hd__buf_2
 XBA az_src vss vss vdd vdd az sky130_fd_sc_hd__buf_2
 XBR rst_src vss vss vdd vdd rst sky130_fd_sc_hd__buf_2

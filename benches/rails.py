@@ -9,8 +9,8 @@ from benches.converter import CONVERSION, FIRST_EDGE, PERIOD, deck, simulate, to
 from measure.codes import read_codes  # noqa: E402
 from measure.ringing import read_wrdata, ringing  # noqa: E402
 
-# One conversion after a power-down release. Code 300 trials the MSB at cycle 4 and drops it
-# at cycle 5, so the largest plate moves both ways.
+# One conversion after a power-down release. Code 300 puts the MSB on vrefp when track falls in
+# cycle 3 and drops it at cycle 5, so the largest plate moves both ways.
 CODE = 300
 STOP = FIRST_EDGE + CONVERSION + 50e-9
 
@@ -22,7 +22,7 @@ RAILS = {"dd": "v(vdd) - v(vss)", "rp": "v(vrefp) - v(vss)", "rn": "v(vrefn) - v
 EVENTS = {
     "clock_rise": FIRST_EDGE + PERIOD,
     "clock_fall": FIRST_EDGE + 1.5 * PERIOD,
-    "msb_on": FIRST_EDGE + 4 * PERIOD,
+    "msb_on": FIRST_EDGE + 3.5 * PERIOD,
     "msb_off": FIRST_EDGE + 5 * PERIOD,
 }
 WINDOW = 60e-9  # up to the next clock edge

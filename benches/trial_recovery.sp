@@ -5,7 +5,7 @@ comparator recovery from a full-scale trial step
 * az falls at 20 ns and track half a clock later, as in a conversion. Trial A runs from 145 ns and
 * trial B from 270 ns, and the latch evaluates in the second half of each. The trial bits are
 * grouped as the MSB (trial9) and the other nine, which is enough for codes 0, 512 and 1023.
-* Unlike the logic, the bits hold code 512 through the sample phase, so that top starts each
+* As in the logic, the bits hold code 512 through the sample phase, so that top starts each
 * trial pattern from its small residue rather than from code 0.
 .param msb=1 rest=0 level=0.9
 vaz az_src 0 pwl(0 {vdd} 20n {vdd} 20.15n 0)
@@ -14,7 +14,7 @@ vtrack track_src 0 pwl(0 {vdd} 82.5n {vdd} 82.65n 0)
 vlatch latch_src 0 pwl(0 0 207.5n 0 207.65n {vdd} 270n {vdd} 270.15n 0 332.5n 0 332.65n {vdd})
 vmsb msb_src 0 pwl(0 {vdd} 145n {vdd} 145.15n {msb*vdd} 270n {msb*vdd} 270.15n {vdd})
 vrest rest_src 0 pwl(0 0 145n 0 145.15n {rest*vdd} 270n {rest*vdd} 270.15n 0)
-vpreset preset_src 0 0 $ preset low, as in cycles 1 to 14
+vpreset preset_src 0 0 $ preset low, as in cycles 1 to 13
 XBP preset_src vss vss vdd vdd preset sky130_fd_sc_hd__buf_2
 XBA az_src vss vss vdd vdd az sky130_fd_sc_hd__buf_2
 XBR rst_src vss vss vdd vdd rst sky130_fd_sc_hd__buf_2

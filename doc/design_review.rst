@@ -287,7 +287,8 @@ The table keeps each fault with its repair in the fourth release.
        its corner. ``levels`` also prints each level's sampled value, from the code and the
        top-plate residue after the last trial, for the transistors and the model.
      - ``levels`` (``model_diff_lsb`` and ``sampled_diff_lsb``, own row
-       ``model_sampled_agreement`` at most 0.5 LSB) at every corner, ``sine`` and ``dnl``.
+       ``model_sampled_agreement`` at most 0.5 LSB, 0.1 LSB since F3) at every corner, ``sine`` and
+       ``dnl``.
    * - T5
      - The top and sub straps sit 8.6 um apart, just beyond Magic's 8 um halo. With a wider
        halo sub to top is 2.34 fF instead of 0.78 fF, and the array's step error is 0.21, 0.17
@@ -379,8 +380,9 @@ Review of the preset
    * - P4
      - The replica draws about 35 uA while idle.
      - minor
-     - Idle current to be given in the datasheet.
-     - Not yet in the datasheet.
+     - Idle current given in the datasheet (Wake-up): 97 uA at tt with the replica on, 66 uA in
+       the trials.
+     - ``wakeup`` at tt, commit f7ffa6e.
    * - P5
      - Proposal text gave vcm and the replica current inaccurately.
      - minor

@@ -29,67 +29,68 @@ doc/datasheet.md.
 
 ## Results
 
-The fourth release puts the bottom-plate sampling gates on low-threshold devices, gives the vcm
-divider current at every corner, settles the preamplifier's output common mode faster in
-auto-zero, shields the drawn array's sub-DAC straps from its top straps, and gives the
-real-number model a track phase. Back-to-back conversions with full-scale steps are right at
-every corner. The DAC array is drawn (layout/dac_array.py, 102.6 um x 110.8 um), checked clean in
-both DRC decks and by LVS, and simulated extracted in every whole-converter bench and in the
-model's parameters. The other blocks are still simulated from their SPICE schematics with
-estimated wire loads. Each figure names its run. `CI 0eb5aba` is `CI=true HOME=$(mktemp -d) bash
-.ci/run` on a clean clone of commit 0eb5aba, whose figures CI 3a8bf4f repeated and completed with
-the sampled error (SIGNOFF PASS for both configurations), and `sim BENCH` is `signoff sim
-signoff/luzdriftsar.toml BENCH --corner CORNER` at each corner.
-Corners are tt, ss_cold and ff_hot unless a row says otherwise.
+The fifth release presets top and cref to a replica of the preamplifier's common-mode level while
+the converter idles and from the last decision to cycle 0, so a full-scale step of vin settles
+within the track phase at every corner. It loads the MSB trial with the sampling edge, watches
+the nodes that float in the trials, gives the real-number model the source drop and top-plate
+residue of the sampled-error deck, and decouples the supply on chip. The DAC array is drawn
+(layout/dac_array.py, 102.6 um x 110.8 um), checked clean in both DRC decks and by LVS, and
+simulated extracted in every whole-converter bench and in the model's parameters. The other
+blocks are still simulated from their SPICE schematics with estimated wire loads.
+
+Each figure names its run. `sim BENCH` is `signoff sim signoff/luzdriftsar.toml BENCH --corner
+CORNER` on commit f7ffa6e at each corner, one bench and one corner a run. `make crossings` and
+the levels at the crossings (`signoff sim benches/crossings.toml levels --corner CORNER`) ran
+on the same commit. `CI 0eb5aba` is `CI=true HOME=$(mktemp -d) bash .ci/run` on a clean
+clone of commit 0eb5aba (fourth release). Corners are tt, ss_cold and ff_hot unless a row says
+otherwise.
 
 | Row | Limit | Result | Worst corner | Run | Source | Status |
 |---|---|---|---|---|---|---|
-| SNDR, coherent 30 kHz full-scale sine through 2 kOhm | at least 54 dB (stretch 57 dB) | 58.98 dB at tt, 59.29 dB at ss_cold, 58.57 dB at ff_hot | ff_hot | CI 0eb5aba | model, extracted array drawn with seed 1 | met, stretch met |
-| DNL, 50 fixed-seed mismatch instances a corner, transitions by bisection to 0.008 LSB | at most 0.8 LSB | 0.281 LSB at tt and ss_cold, 0.297 LSB at ff_hot | ff_hot | CI 0eb5aba | model, extracted array | met |
-| missing codes, same instances | none | none | | CI 0eb5aba | model, extracted array | met |
-| model against transistor codes on the levels | at most 2 LSB | 0 LSB at every corner | | CI 0eb5aba | model, schematic, extracted array | met |
-| sampled value, model against transistors on the levels (own row) | at most 0.1 LSB | 0.037 LSB at tt, 0.067 LSB at ss_cold, 0.030 LSB at ff_hot | ss_cold | `sim levels` on commit ad0d23d, before the preset | model, schematic, extracted array | met then, not rerun with the preset |
-| logic bench around the model, failures | none | none | | CI 0eb5aba | Icarus, RTL | met |
-| logic reset test, unknown outputs | none | none | | CI 0eb5aba | Icarus, RTL | met |
-| logic setup slack, slow and fast corners, 5% derate | at least 0 ns | 24.02 ns (slow) | | CI 0eb5aba | stock flow, routed | met |
-| logic hold slack, same | at least 0 ns | 0.236 ns (fast) | | CI 0eb5aba | stock flow, routed | met |
-| logic routing and DRC violations | none | none | | CI 0eb5aba | stock flow, routed | met |
-| transfer, 17 DC levels, end-point fit | at most 2 LSB | 0.0061 LSB | tt | CI 0eb5aba | schematic, extracted array | met |
-| converter gain error from the end-point fit | none | 0.000% | tt | CI 0eb5aba | schematic, extracted array | printed |
-| levels, back to back, low and high alternating | at most 2 LSB | 0.003 LSB at every corner | | CI 0eb5aba | schematic, extracted array | met |
-| wakeup, conversion 2 us after release | at most 2 LSB | 0 LSB at every corner | | CI 0eb5aba | schematic, extracted array | met |
-| sub-DAC step error in the converter | at most 0.1 LSB | 0.051 LSB at tt, 0.050 LSB at ss_cold, 0.051 LSB at ff_hot | ff_hot | CI 0eb5aba | schematic, extracted array | met |
-| comparator offset, mean and 3 sigma, 30 samples a corner | within 2 mV | -0.84 to 0.69 mV at tt, -0.56 to 0.46 mV at ss_cold, -0.90 to 0.90 mV at ff_hot, every sample measured | ff_hot | CI 0eb5aba | schematic | met |
-| comparator noise, .noise estimate | at most 0.35 mV rms | 0.274 mV at tt, 0.249 mV at ss_cold, 0.305 mV at ff_hot | ff_hot | CI 0eb5aba | schematic | met |
-| auto-zero loop phase margin | at least 60 deg | 104.7 deg at tt, 107.5 deg at ss_cold, 104.6 deg at ff_hot | ff_hot | CI 0eb5aba | schematic, extracted array | met |
-| bias start-up | at most 1 us | 0.20 us at tt, 0.41 us at ss_cold, 0.12 us at ff_hot | ss_cold | CI 0eb5aba | schematic | met |
-| power-down current, 1.9 V, 70 C | at most 100 nA (stretch 20 nA) | 10.0 nA (vdd 7.97 nA, vrefp 1.23 nA, vrefn 0.82 nA) | ff_hot | CI 0eb5aba | schematic, extracted array, fast Liberty | met, stretch met |
-| active power at 500 kS/s | at most 150 uW | 129.6 uW (analog 114.4 uW, logic 15.3 uW) | tt | CI 0eb5aba | schematic, extracted array, OpenSTA | met |
-| sampled error at the sampling edge, full-scale steps both ways and early, steps into each end (own row) | at most 0.25 LSB | 0.057 LSB at tt, 0.156 LSB at ss_cold, 0.033 LSB at ff_hot; 0.119 LSB with ff, 1.9 V, 70 C and passives high; 0.205 LSB worst of three mismatch samples at ss_cold | ss_cold | `sim sampled_error` on commit 16a3603 | schematic, extracted array | met |
-| top - cref part of the sampled error, the former restore target (own target) | at most 0.098 mV | 0.032 mV at tt, 0.052 mV at ss_cold, 0.045 mV at ff_hot; 0.079 mV with ff and passives high | ff passives high | as above | schematic, extracted array | met |
-| drift of top - cref and sub from the sampling edge to the last decision, first trial held (own row) | at most 0.1 LSB | 0.017 LSB at tt, 0.014 LSB at ss_cold, 0.003 LSB at ff_hot, 0.019 LSB with ss and passives low | ss, passives low | `sim sampled_error` on commit 16a3603 | schematic, extracted array | met |
-| largest gate resistance of b7 over 0.39 V to 1.41 V | printed | 456 Ohm at tt, 1,009 Ohm at ss_cold, 327 Ohm at ff_hot; largest plate time constant 3.5 ns | ss_cold | CI 0eb5aba | schematic | printed |
-| preamplifier leaves its second operating point (own row) | within 20 mV | -0.002 mV at ss_cold, 0 mV elsewhere | ss_cold | CI 0eb5aba; make crossings | schematic, extracted array | met |
-| output common-mode loop phase margin, az high (own row) | at least 60 deg | 68.2 deg at tt, 74.0 deg at ss_cold, 63.4 deg at ff_hot | ff_hot | CI 0eb5aba; make crossings | schematic, extracted array | met |
-| output common-mode loop phase margin, az low (own row) | at least 60 deg | 61.5 deg at tt, 63.3 deg at ss_cold, 60.7 deg at ff_hot | ff_hot | CI 0eb5aba; make crossings | schematic, extracted array | met |
-| trial-phase recovery, 50 ns after a full-scale step (own row) | at most 0.1 LSB | 0.027 LSB at tt, 0.054 LSB at ss_cold, 0.020 LSB at ff_hot | ss_cold | CI 0eb5aba; make crossings | schematic, extracted array | met |
-| vddl over vdd when rst falls after release (own row) | at least 0.95 | 1.000 at every corner and crossing | | CI 0eb5aba; make crossings | schematic | met |
-| rst delay after pd falls (own row) | at most 300 ns | 73.6 ns at tt, 76.0 ns at ss_cold, 93.3 ns at ff_hot, 101.6 ns with ff and passives high | ff_passives_high | CI 0eb5aba; make crossings | schematic | met |
-| rst below vdd through a supply ramp with pd high, above 0.9 V (own row) | at most 50 mV | 2.7 mV at ss_cold, under 1 mV elsewhere | ss_cold | CI 0eb5aba | schematic | met |
+| SNDR, coherent 30 kHz full-scale sine through 2 kOhm | at least 54 dB (stretch 57 dB) | 59.14 dB at tt, 59.44 dB at ss_cold, 58.67 dB at ff_hot | ff_hot | `sim sine` | model, extracted array drawn with seed 1 | met, stretch met |
+| DNL, 50 fixed-seed mismatch instances a corner, transitions by bisection to 0.008 LSB | at most 0.8 LSB | 0.289 LSB at tt, 0.281 LSB at ss_cold, 0.289 LSB at ff_hot | tt, ff_hot | `sim dnl` | model, extracted array | met |
+| missing codes, same instances | none | none | | `sim dnl` | model, extracted array | met |
+| model against transistor codes on the levels | at most 2 LSB | 0 LSB at every corner and crossing | | `sim levels`; levels at the crossings | model, schematic, extracted array | met |
+| sampled value, model against transistors on the levels (own row) | at most 0.1 LSB | 0.038 LSB at tt, 0.041 LSB at ss_cold, 0.021 LSB at ff_hot; 0.021, 0.029 and 0.044 LSB at the three crossings | ff, passives high | `sim levels`; levels at the crossings | model, schematic, extracted array | met |
+| logic bench around the model, failures | none | none | | `sim logic_bench` | Icarus, RTL | met |
+| logic reset test, unknown outputs | none | none | | as above | Icarus, RTL | met |
+| logic setup slack, slow and fast corners, 5% derate | at least 0 ns | 24.01 ns (slow) | | `make logic-flow` on commit f7ffa6e | stock flow, routed | met |
+| logic hold slack, same | at least 0 ns | 0.237 ns (fast) | | as above | stock flow, routed | met |
+| logic routing and DRC violations | none | none | | as above | stock flow, routed | met |
+| transfer, 17 DC levels, end-point fit | at most 2 LSB | 0.0061 LSB | tt | `sim transfer` | schematic, extracted array | met |
+| converter gain error from the end-point fit | none | 0.000% | tt | `sim transfer` | schematic, extracted array | printed |
+| levels, back to back, low and high alternating | at most 2 LSB | 0.003 LSB at every corner and crossing | | `sim levels`; levels at the crossings | schematic, extracted array | met |
+| wakeup, conversion 2 us after release | at most 2 LSB | 0 LSB at every corner | | `sim wakeup` | schematic, extracted array | met |
+| sub-DAC step error in the converter | at most 0.1 LSB | 0.051 LSB at tt, 0.050 LSB at ss_cold, 0.051 LSB at ff_hot | ff_hot | `sim subdac`; make crossings | schematic, extracted array | met |
+| comparator offset, mean and 3 sigma, 30 samples a corner | within 2 mV | -1.04 to 0.68 mV at tt, -0.65 to 0.41 mV at ss_cold, -0.85 to 0.66 mV at ff_hot, every sample measured | tt | `sim offset` | schematic | met |
+| comparator noise, .noise estimate | at most 0.35 mV rms | 0.266 mV at tt, 0.240 mV at ss_cold, 0.297 mV at ff_hot | ff_hot | `sim noise` | schematic | met |
+| auto-zero loop phase margin | at least 60 deg | 104.4 deg at tt, 107.4 deg at ss_cold, 104.5 deg at ff_hot | tt | `sim az_loop`; make crossings | schematic, extracted array | met |
+| bias start-up | at most 1 us | 0.20 us at tt, 0.41 us at ss_cold, 0.12 us at ff_hot | ss_cold | `sim bias_startup`; make crossings | schematic | met |
+| power-down current, 1.9 V, 70 C | at most 100 nA (stretch 20 nA) | 2.06 nA (vdd 1.50 nA, vrefp 0.20 nA, vrefn 0.36 nA) | ff_hot | `sim powerdown` | schematic, extracted array, fast Liberty | met, stretch met |
+| active power at 500 kS/s | at most 150 uW | 148.9 uW (analog 133.2 uW, logic 15.7 uW) | tt | `sim active` | schematic, extracted array, OpenSTA | met, 1.1 uW of margin |
+| sampled error at the sampling edge, full-scale steps both ways and early, steps into each end (own row) | at most 0.25 LSB | 0.057 LSB at tt, 0.156 LSB at ss_cold, 0.033 LSB at ff_hot; 0.042, 0.032 and 0.119 LSB at the three crossings; 0.205 LSB worst of three mismatch samples at ss_cold | ss_cold | `sim sampled_error`; make crossings | schematic, extracted array | met |
+| top - cref part of the sampled error, the former restore target (own target) | at most 0.098 mV | 0.023 mV at tt, 0.036 mV at ss_cold, 0.002 mV at ff_hot; 0.039 mV worst of the mismatch samples at ss_cold | ss_cold | as above | schematic, extracted array | met |
+| drift of top - cref and sub from the sampling edge to the last decision, first trial held (own row) | at most 0.1 LSB | 0.017 LSB at tt, 0.014 LSB at ss_cold, 0.003 LSB at ff_hot, 0.019 LSB with ss and passives low | ss, passives low | `sim sampled_error`; make crossings | schematic, extracted array | met |
+| top's range from the sampling edge to the last decision | printed | 0.21 V to 1.41 V at tt, 0.13 V to 1.36 V at ss_cold, 0.29 V to 1.45 V at ff_hot; 0.10 V to 1.47 V over the crossings and mismatch samples | | `sim sampled_error`; make crossings | schematic, extracted array | printed |
+| largest gate resistance of b7 over 0.39 V to 1.41 V | printed | 456 Ohm at tt, 1,009 Ohm at ss_cold, 327 Ohm at ff_hot; largest plate time constant 3.5 ns | ss_cold | `sim switches` | schematic | printed |
+| vin's current in power-down at 0.39 V and 1.41 V | printed | -0.008 nA and 0.013 nA at ff_hot; -0.007 nA and 1.67 nA with ff at 1.7 V, 70 C | ff, 1.7 V | `sim switches`; make crossings | schematic | printed |
+| preamplifier leaves its second operating point (own row) | within 20 mV | -0.002 mV at ss_cold, 0 mV at tt and ff_hot | ss_cold | `sim second_state`; make crossings | schematic, extracted array | met |
+| output common-mode loop phase margin, az high (own row) | at least 60 deg | 68.3 deg at tt, 74.0 deg at ss_cold, 63.4 deg at ff_hot | ff_hot | `sim cm_loop`; make crossings | schematic, extracted array | met |
+| output common-mode loop phase margin, az low (own row) | at least 60 deg | 61.5 deg at tt, 63.3 deg at ss_cold, 60.7 deg at ff_hot | ff_hot | `sim cm_loop`; make crossings | schematic, extracted array | met |
+| trial-phase recovery, 50 ns after a full-scale step (own row) | at most 0.1 LSB | 0.029 LSB at tt, 0.053 LSB at ss_cold, 0.019 LSB at ff_hot | ss_cold | `sim trial_recovery`; make crossings | schematic, extracted array | met |
+| vddl over vdd when rst falls after release (own row) | at least 0.95 | 1.000 at every corner and crossing | | `sim header`; make crossings | schematic | met |
+| rst delay after pd falls (own row) | at most 300 ns | 73.7 ns at tt, 76.1 ns at ss_cold, 93.3 ns at ff_hot, 101.6 ns with ff and passives high | ff, passives high | `sim header`; make crossings | schematic | met |
+| rst below vdd through a supply ramp with pd high, above 0.9 V (own row) | at most 50 mV | 2.7 mV at ss_cold, under 1 mV at tt and ff_hot | ss_cold | `sim header`; make crossings | schematic | met |
 
 The model's figures come from parameters that each bench takes at its own corner and sample: the
 extracted array's units as ngspice draws them from the kit's cap_mim_m3_1 model with the run's
 seed (seed 1 for sine, nominal units for levels, to match its transistor run), its wiring
 capacitance, each main bit's gate resistance over the input range from the switches deck, the
-auto-zero time constant from the restore deck, and, for the sine and levels benches, the
-comparator's offset and noise from the offset and noise decks. The three planted faults of the
-converter (a sub-DAC without its termination, the two smallest main bits swapped, and the sample
-cycle one cycle early in the logic) each fail their row in CI 0eb5aba.
-
-The fifth release presets top and cref to a replica of the vcm divider while the converter idles
-and in cycles 14, 15 and 0, loads the MSB trial with the sampling edge, and decouples the supply
-on chip. Its figures in the rows above name their runs; the rows not named there were last run
-on the fourth release (doc/design_notes.md, Fifth release, lists what was not rerun).
+source drop and top-plate residue against the step from the sampled-error deck, and, for the
+sine and levels benches, the comparator's offset and noise from the offset and noise decks. The
+three planted faults of the converter (a sub-DAC without its termination, the two smallest main
+bits swapped, and the sample cycle one cycle early in the logic) each fail their row in the
+planted-fault check of `signoff run`.
 
 The drawn array alone (`signoff run signoff/dac_array.toml` in CI 0eb5aba, extracted):
 

@@ -493,7 +493,7 @@ the schematic generator, so LVS still matches and the converter's `subdac` row c
 
 The real-number model (model/luzdriftsar_model.sv) runs rtl/sar_ctrl.sv in Icarus and keeps the
 charges of top and sub while they float. Its parameters come from block runs at the bench's own
-corner and sample (benches/model_params.py): each unit of the extracted array as ngspice
+corner and sample (model/model_params.py): each unit of the extracted array as ngspice
 evaluates the kit's cap_mim_m3_1 with the run's seed, every wiring capacitor of the extraction,
 and the comparator's offset and noise from the offset and noise decks run as they stand, with
 their own mismatch switch dropped so that the header decides.
@@ -563,6 +563,12 @@ their own mismatch switch dropped so that the header decides.
   after large steps of either sign (the `sampled_error` figures), where the model's single
   restore time constant gives a signed shift of under 0.1 LSB. The common mode's ringing after
   the step, which `sampled_error` shows, is not in the model.
+- In the fifth release `az_tau` and the restore deck were dropped. `az_tau` was fitted at 400 ns
+  and used at 500 ns, and the model carried no current through the source, so it left about
+  0.02 mV on top where the transistors left 0.127 mV. The model now takes the source drop on the
+  main plates and the residue of top at the sampling edge from the sampled-error deck at the
+  bench's corner, tabulated against the step of vin, and the row is held to 0.1 LSB. The
+  parameter extraction moved from benches/ to model/model_params.py.
 
 ### Planted fault of the model
 
@@ -593,42 +599,50 @@ ranges allow, outside CI. Slow and cold is the sign-off run's ss_cold (ss, 1.7 V
 high). benches/crossings.toml adds the other three: ff, 1.7 V, 70 C with passives low, ss, 1.7 V,
 -20 C with passives low, and ff, 1.9 V, 70 C with passives high. Each figure below comes from
 `signoff sim benches/crossings.toml BENCH --corner CORNER --out build/signoff/crossings/BENCH-CORNER`
-(offset with `--samples 3 -j 1`), run by `python3 benches/crossings.py --jobs 4` on the netlists
-of commit 81c52aa with the extracted DAC array, in 389 s of wall time and 1,148 s of user time,
-with three `levels` runs beside it. The whole converter's levels, transfer, wakeup and active
-benches take 10 to 15 minutes a corner and are not in it.
+(offset with `--samples 3 -j 1`), run by `make crossings` (three runs at once) on the netlists of
+commit f7ffa6e with the extracted DAC array, in 481 s of wall time and 2,152 s of user time,
+beside other runs. The rows with mismatch samples also run their three samples at every
+crossing, so sampled_error shows the nominal run and the range of the three samples. The
+converter's levels ran at the three crossings on the same commit
+(`signoff sim benches/crossings.toml levels --corner CORNER`, outside the table's script).
 
 | Bench | Figure | ss_cold | ff, 1.7 V, 70 C | ss, passives low | ff, passives high |
 |---|---|---|---|---|---|
-| az_loop | phase_margin_deg | 107.5 | 104.3 | 108.6 | 103.7 |
+| az_loop | phase_margin_deg | 107.4 | 104.2 | 108.5 | 103.6 |
 | cm_loop | cm_pm_az_deg | 74.0 | 64.7 | 67.6 | 70.2 |
 | cm_loop | cm_pm_trial_deg | 63.3 | 62.4 | 63.7 | 61.3 |
-| noise | noise_mv | 0.249 | 0.306 | 0.260 | 0.291 |
-| noise | trial_gain | 52.7 | 44.1 | 47.1 | 58.9 |
+| noise | noise_mv | 0.240 | 0.298 | 0.251 | 0.282 |
+| noise | trial_gain | 52.6 | 43.9 | 47.0 | 58.8 |
 | switches | r_b7_max_ohm | 1009 | 423 | 1009 | 327 |
-| switches | r_b7_max_at_v (V) | 0.89 | 1.02 | 0.89 | 1.21 |
+| switches | r_b7_max_at_v (V) | 0.89 | 1.01 | 0.89 | 1.21 |
 | switches | tau_max_ns | 3.46 | 1.17 | 3.46 | 0.90 |
 | switches | leak_na | 0.009 | 1.67 | 0.009 | 0.013 |
-| switches | hold_error_lsb | 5.4e-6 | 2.8e-4 | 5.4e-6 | 3.8e-6 |
-| sampled_error | error_lsb | 0.245 | 0.047 | 0.037 | 0.340 |
-| sampled_error | plates_lsb | 0.232 | 0.027 | 0.025 | 0.321 |
-| sampled_error | array_input_lsb | 0.184 | 0.025 | 0.019 | 0.305 |
-| sampled_error | top_cref_lsb | 0.058 | 0.036 | 0.013 | 0.083 |
-| sampled_error | top_cref_mv | 0.056 | 0.034 | 0.012 | 0.079 |
-| offset | offset_mv, 3 samples | -0.44 to -0.09 | -0.55 to -0.11 | -0.39 to -0.15 | -0.57 to 0.21 |
+| switches | vin_pd_low_na | -0.007 | -0.007 | -0.007 | -0.008 |
+| switches | vin_pd_high_na | 0.009 | 1.67 | 0.009 | 0.013 |
+| sampled_error | error_lsb | 0.156 | 0.042 | 0.032 | 0.119 |
+| sampled_error | error_lsb, 3 samples | 0.134 to 0.205 | 0.020 to 0.051 | 0.020 to 0.030 | 0.086 to 0.149 |
+| sampled_error | top_cref_mv | 0.036 | 0.001 | 0.002 | 0.010 |
+| sampled_error | top_min_v | 0.131 | 0.268 | 0.157 | 0.267 |
+| sampled_error | top_min_v, 3 samples | 0.101 to 0.139 | 0.249 to 0.276 | 0.130 to 0.168 | 0.250 to 0.276 |
+| sampled_error | top_max_v | 1.364 | 1.363 | 1.359 | 1.454 |
+| sampled_error | drift_lsb | 0.014 | 0.001 | 0.019 | 0.002 |
+| sampled_error | drift_lsb, 3 samples | 0.014 | 0.002 to 0.004 | 0.019 | 0.002 to 0.007 |
+| offset | offset_mv, 3 samples | -0.31 to -0.02 | -0.63 to -0.11 | -0.35 to 0.06 | -0.68 to -0.19 |
 | subdac | step_error_lsb | 0.050 | 0.052 | 0.052 | 0.050 |
 | bias_startup | startup_us | 0.405 | 0.164 | 0.335 | 0.190 |
 | second_state | shift_mv | -0.002 | 0 | -0.001 | 0 |
-| trial_recovery | recovery_error_lsb | 0.054 | 0.009 | 0.030 | 0.021 |
-| header | vddl_at_rst_fall_fraction | 1.000 | 1.001 | 1.000 | 1.001 |
-| header | rst_delay_ns | 76.0 | 96.0 | 72.2 | 101.6 |
+| trial_recovery | recovery_error_lsb | 0.053 | 0.023 | 0.028 | 0.026 |
+| header | vddl_at_rst_fall_fraction | 1.000 | 1.000 | 1.000 | 1.000 |
+| header | rst_delay_ns | 76.1 | 96.0 | 72.2 | 101.6 |
+| levels | error_lsb | 0.003 | 0.003 | 0.003 | 0.003 |
+| levels | model_diff_lsb | 0 | 0 | 0 | 0 |
+| levels | sampled_diff_lsb | 0.041 | 0.021 | 0.029 | 0.044 |
 
-Every row of the specification and every own row holds at the crossings but one: the sampled
-error with ff and passives high, 0.340 LSB against 0.25 LSB, which stays in signoff/pending
-after three recorded attempts (see vcm and the sampled error above). The top - cref part of the
-sampled error, the old restore target, is at most 0.079 mV (0.083 LSB) there. The three offset
-samples a crossing are a spread check only, and their 3-sigma figure (1.51 mV with ff and
-passives high) is not the row's 30-sample statistic.
+Every row of the specification and every own row holds at the crossings. ss_cold's levels
+figures are those of `sim levels` at ss_cold. The three offset samples a crossing are a spread
+check only, and their 3-sigma figure is not the row's 30-sample statistic. The fourth release's
+table (commit 81c52aa) had the sampled error at 0.340 LSB with ff and passives high, for steps
+into mid-scale alone.
 
 ## Run times
 
@@ -827,24 +841,109 @@ Outside CI, `sim subdac tt` took 54 s of CPU (user time) and the 90 offset runs 
 - The MSB trial is loaded with the sampling edge. With the old timing top fell to -0.147 V at
   ff, 1.7 V, 70 C (`sampled_error` on a copy with the MSB at cycle 4); now its lowest level is
   0.27 V there, 0.21 V at tt and 0.13 V at ss_cold.
+- Logic: the trial register loads 10'b10_0000_0000 at the edge into cycle 3, the sampling edge,
+  and holds it through that cycle, instead of loading it at the edge into cycle 4. The new output
+  preset is registered like az: high while idle and when the next cycle is 14, 15 or 0, low in
+  reset. The preamplifier also gates it with rstb, so the replica is off in power-down even
+  before the logic's rail is up. The co-simulation wrapper grew to 25 bits, and the port-order
+  deck checks preset's edges beside az's. The RTL testbench, the logic bench and the planted
+  fault of the sample cycle follow the new timing, and the fault still fails `logic_bench`.
 - vin's current in power-down (`sim switches`): -0.008 nA at 0.39 V and 0.013 nA at 1.41 V at
   ff_hot, -0.007 nA and 1.67 nA with ff at 1.7 V and 70 C.
 
 ### Supply ringing and CPU time
 - The rails bench (`make rails`) reads the ringing of vdd, vrefp and vrefn against vss and of vss
-  against the board. The chip-against-board mode (3.3 GHz) cannot be damped on chip. The clock
-  pin's wire is now charged from the chip's rail through a buf_2 receiver, vdd has 51 pF behind
-  4.8 Ohm of poly (cells/supply_decap.spice), and the references sit behind 4 Ohm, because the
-  kit's MOS models carry no channel resistance. vss bounce after a clock edge fell from 7.5 mV to
-  0.4 mV at tt, and the supply's ring after the MSB trial from 9.4 mV to 3.2 mV. The one-conversion
-  deck took 12,428 time points instead of 22,584 at tt, and 29% to 46% less CPU in eight
-  side-by-side pairs (median 38%), so the one-third target holds in six of the eight pairs.
+  against the board after both clock edges and after the MSB trial switches on and off. The
+  chip-against-board mode (about 3.1 GHz, the pads' 1 pF against the package's 2 nH) cannot be
+  damped on chip. Before, vdd and vss had no decoupling of their own, so the package inductance
+  rang against the gates' capacitance after every clock edge; the clock pin's 30 fF wire and the
+  logic's inputs were charged through the pin; and the references' 56 pF sat behind the MOS
+  channel alone, whose resistance the kit's models do not carry. Fix: vdd has 51 pF behind
+  4.8 Ohm of poly (cells/supply_decap.spice, nine nfets of 120 um x 6 um, 6,480 um2 of gate), the
+  references sit behind 4 Ohm of poly, and a buf_2 receiver at the clock pin charges the clock
+  wire from the chip's rail.
+- Peaks of the ringing, in mV, from `signoff sim benches/rails.toml rails --corner tt` and
+  `--corner ff_hot`: before on the cells of commit 963ea62, after on commit df1f65b (the rails
+  work before it was merged; its cells are those of the present netlist less the preset).
+
+| Node, event | tt before | tt after | ff_hot before | ff_hot after |
+|---|---|---|---|---|
+| vdd - vss, clock rise | 2.33 | 0.10 | 2.99 | 0.10 |
+| vdd - vss, clock fall | 4.45 | 0.09 | 6.03 | 0.10 |
+| vdd - vss, MSB on | 6.45 | 1.46 | 9.87 | 1.63 |
+| vdd - vss, MSB off | 9.35 | 3.19 | 16.00 | 4.01 |
+| vrefp - vss, MSB on | 2.98 | 2.83 | 3.83 | 3.54 |
+| vrefn - vss, MSB on | 2.11 | 1.94 | 2.78 | 2.67 |
+| vrefn - vss, MSB off | 1.94 | 3.50 | 2.61 | 4.48 |
+| vss - board, clock fall | 7.48 | 0.42 | 9.14 | 0.50 |
+| vss - board, MSB off | 5.27 | 2.62 | 6.21 | 3.67 |
+
+  The references' step after the MSB trial is the charge that the array draws, not ringing:
+  after it decays within 3 ns to 6 ns, before and after. vrefn's peak after the MSB turns off
+  grew from 1.9 mV to 3.5 mV at tt behind the 4 Ohm; `trial_recovery` still reads 0.027 LSB at
+  tt (see the table of runs below).
+- CPU time of the one-conversion deck (5.1 us, `rusage`), before and after as above, each pair
+  run side by side on the same machine load:
+
+| Pair | Points before | Points after | CPU before (s) | CPU after (s) | Saved |
+|---|---|---|---|---|---|
+| tt | 22,584 | 12,428 | 83.4 | 59.2 | 29% |
+| tt, second pair | 22,584 | 12,428 | 100.4 | 69.8 | 30% |
+| tt, third | 22,584 | 12,428 | 95.4 | 51.2 | 46% |
+| tt, fourth | 22,584 | 12,428 | 84.2 | 48.8 | 42% |
+| tt, fifth | 22,584 | 12,428 | 87.1 | 56.0 | 36% |
+| ff_hot | 23,695 | 12,830 | 86.5 | 57.4 | 34% |
+| ff_hot, second | 23,695 | 12,830 | 89.2 | 56.8 | 36% |
+| ff_hot, third | 23,695 | 12,830 | 90.1 | 55.7 | 38% |
+| ff_hot, fourth | 23,695 | 12,830 | 82.7 | 48.5 | 41% |
+
+  The time points fall by 45%. The CPU falls by 29% to 46%, median 36%, so the one-third target
+  holds in seven of the nine pairs and misses in the first two at tt.
+- With the MSB trial loaded at the sampling edge, the MSB reaches vrefp when track falls in
+  cycle 3, and the rails bench's "MSB on" event still looked at the edge into cycle 4, where
+  nothing moves. It now looks from track's fall. On commit f7ffa6e with that correction (`make
+  -j2 rails`, 81 s of wall time), the peaks are, in mV at tt and ff_hot: vdd - vss 2.74 and 3.25
+  when the plates leave vin and 3.20 and 4.02 when the MSB drops. As the plates leave vin, vrefp
+  moves 3.12 and 3.81, vrefn 3.69 and 4.56, and vss against the board 3.74 and 4.08. Each decays
+  within 6 ns (vrefp after the drop is the slowest), well inside the half cycle before the
+  latch. The clock's rise into cycle 1 now also turns the preset off, and vdd - vss moves 0.61
+  mV there against 0.10 mV on commit df1f65b. The deck took 12,123 and 12,494 time points.
+- benches/read_codes.inc indexed the vector of sampling edges, which ngspice makes a scalar when
+  a deck has a single conversion, so the rails deck's one code could not be read. One edge is now
+  widened to a vector of two before the loop.
 - The model takes the source drop and the top-plate residue from the sampled-error deck at its
   corner, tabulated against the step. model_sampled_agreement read 0.037, 0.067 and 0.030 LSB at
   tt, ss_cold and ff_hot before the preset was merged (commit ad0d23d), and 0.304 LSB at tt on a
   copy without the track phase, which misses the row of 0.1 LSB.
 
-### Not run before this release's CI
-The whole-converter benches (levels, transfer, wakeup, active, powerdown) were not rerun on the
-merged netlist with the preset and the keeper at every corner, and `make crossings` and levels at
-the three crossings were not run. Active power is estimated at about 145 uW by calculation.
+### Whole-converter runs with the preset
+Every bench of signoff/luzdriftsar.toml ran on commit f7ffa6e, one bench and one corner a run
+(`signoff sim signoff/luzdriftsar.toml BENCH --corner CORNER`, eight simulations at once), and
+every row held. The README's table has the figures. Points that changed:
+- Active power at tt is 148.9 uW (analog 133.2 uW, logic 15.7 uW) against 130.6 uW before the
+  preset (`active` at tt on commit df1f65b). The replica is on for three cycles of sixteen, and
+  the supply current averaged over a clock period is 97 uA while preset is high against 66 uA in
+  the trials (`wakeup` at tt). That leaves 1.1 uW of margin against the specification's 150 uW.
+  A smaller replica or a shorter preset would buy it back, at the price of the sampled error at
+  ss_cold (a 16x replica left vres 7 mV off at release there), and neither was tried.
+- The macro idles at 97 uA at tt with pd low and no conversion, because preset stays high in
+  idle. The datasheet says so.
+- The power-down current at ff_hot fell from 10.0 nA (CI 0eb5aba) to 1.36 nA with the rails
+  work (`powerdown` at ff_hot on commit df1f65b), and is 2.06 nA with the preset (vdd 1.50 nA,
+  vrefp 0.20 nA, vrefn 0.36 nA). A copy of the bench that averages over four windows of 16 clock
+  periods up to 8 us shows why. On the cells of commit 963ea62, vdd read 7.97, 7.98 and 8.14 nA
+  in the last three windows, and the references had not settled (vrefp 1.23, -1.30 and
+  -1.90 nA). The same cells with only the clock receiver added read vdd 1.35, 1.31 and 1.31 nA
+  and the references -0.22 to -0.31 nA, steady. So the 6.6 nA came from the clock pin, which
+  charged the clock wire from the board at every edge with the clock left running, and not from
+  leakage. Which path turned the edges into a mean supply current was not traced further. On
+  commit f7ffa6e the windows read vdd 1.50, 1.54 and 1.56 nA and the references within 0.07 nA
+  of each other (a scratch copy of the bench, not committed).
+- A `dnl` sample now also runs the sampled-error deck for the model's step table. At tt, with
+  eight simulations at once, a sample took 37 s to 59 s of wall time from its folder's creation
+  to its dnl.txt (the step table 16 s of the first one's 39 s), against 12.9 s at tt with four
+  other simulations in the fourth release, and the 50 samples of a corner took 18 to 20 minutes
+  (`sim dnl` at each corner).
+- The datasheet's plots were drawn by doc/make_plots.py from a folder of links to the runs
+  above (transfer, sine and wakeup at tt, dnl at the three corners, switches), with the caption
+  "sim f7ffa6e".

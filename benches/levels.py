@@ -15,7 +15,9 @@ from model.model_params import write_parameters  # noqa: E402
 
 # Low and high code centres alternating, back to back with start held high, vin changed as done
 # rises. The ends swing top furthest from its auto-zero level when track starts.
-CODES = [12, 1008, 140, 880, 330, 690, 505, 518]
+# Alternating steps of shrinking size, then full-scale steps down to codes near the bottom and
+# up from it. Every level stays inside the range, so no code clips and the end-point fit holds.
+CODES = [12, 1008, 140, 880, 330, 690, 505, 518, 1021, 100, 1021, 73, 2, 1021]
 
 # TOP-PLATE RESIDUE
 # top and cref at the end of the last trial (cycle 13), 2 ns before the rising edge that takes

@@ -41,7 +41,7 @@ blocks are still simulated from their SPICE schematics with estimated wire loads
 Each figure names its run. `sim BENCH` is `signoff sim signoff/luzdriftsar.toml BENCH --corner
 CORNER` on commit f7ffa6e at each corner, one bench and one corner a run. `make crossings` and
 the levels at the crossings (`signoff sim benches/crossings.toml levels --corner CORNER`) ran
-on the same commit. `CI 0eb5aba` is `CI=true HOME=$(mktemp -d) bash .ci/run` on a clean
+on the same commit, and the levels again on commit a4548d8, which adds full-scale steps to them. `CI 0eb5aba` is `CI=true HOME=$(mktemp -d) bash .ci/run` on a clean
 clone of commit 0eb5aba (fourth release). Corners are tt, ss_cold and ff_hot unless a row says
 otherwise.
 
@@ -50,8 +50,8 @@ otherwise.
 | SNDR, coherent 30 kHz full-scale sine through 2 kOhm | at least 54 dB (stretch 57 dB) | 59.14 dB at tt, 59.44 dB at ss_cold, 58.67 dB at ff_hot | ff_hot | `sim sine` | model, extracted array drawn with seed 1 | met, stretch met |
 | DNL, 50 fixed-seed mismatch instances a corner, transitions by bisection to 0.008 LSB | at most 0.8 LSB | 0.289 LSB at tt, 0.281 LSB at ss_cold, 0.289 LSB at ff_hot | tt, ff_hot | `sim dnl` | model, extracted array | met |
 | missing codes, same instances | none | none | | `sim dnl` | model, extracted array | met |
-| model against transistor codes on the levels | at most 2 LSB | 0 LSB at every corner and crossing | | `sim levels`; levels at the crossings | model, schematic, extracted array | met |
-| sampled value, model against transistors on the levels (own row) | at most 0.1 LSB | 0.038 LSB at tt, 0.041 LSB at ss_cold, 0.021 LSB at ff_hot; 0.021, 0.029 and 0.044 LSB at the three crossings | ff, passives high | `sim levels`; levels at the crossings | model, schematic, extracted array | met |
+| model against transistor codes on the levels | at most 2 LSB | 0 LSB at every corner and crossing | | `sim levels` and levels at the crossings on commit a4548d8 | model, schematic, extracted array | met |
+| sampled value, model against transistors on the levels (own row) | at most 0.1 LSB | 0.043 LSB at tt, 0.041 LSB at ss_cold, 0.029 LSB at ff_hot; 0.027, 0.030 and 0.051 LSB at the three crossings | ff, passives high | `sim levels` and levels at the crossings on commit a4548d8 | model, schematic, extracted array | met |
 | logic bench around the model, failures | none | none | | `sim logic_bench` | Icarus, RTL | met |
 | logic reset test, unknown outputs | none | none | | as above | Icarus, RTL | met |
 | logic setup slack, slow and fast corners, 5% derate | at least 0 ns | 24.01 ns (slow) | | `make logic-flow` on commit f7ffa6e | stock flow, routed | met |
@@ -59,7 +59,7 @@ otherwise.
 | logic routing and DRC violations | none | none | | as above | stock flow, routed | met |
 | transfer, 17 DC levels, end-point fit | at most 2 LSB | 0.0061 LSB | tt | `sim transfer` | schematic, extracted array | met |
 | converter gain error from the end-point fit | none | 0.000% | tt | `sim transfer` | schematic, extracted array | printed |
-| levels, back to back, low and high alternating | at most 2 LSB | 0.003 LSB at every corner and crossing | | `sim levels`; levels at the crossings | schematic, extracted array | met |
+| levels, back to back, low and high alternating, then full-scale steps to codes 100, 73 and 2 and back | at most 2 LSB | 0.005 LSB at every corner and crossing, every code right | | `sim levels` and levels at the crossings on commit a4548d8 | schematic, extracted array | met |
 | wakeup, conversion 2 us after release | at most 2 LSB | 0 LSB at every corner | | `sim wakeup` | schematic, extracted array | met |
 | sub-DAC step error in the converter | at most 0.1 LSB | 0.051 LSB at tt, 0.050 LSB at ss_cold, 0.051 LSB at ff_hot | ff_hot | `sim subdac`; make crossings | schematic, extracted array | met |
 | comparator offset, mean and 3 sigma, 30 samples a corner | within 2 mV | -1.04 to 0.68 mV at tt, -0.65 to 0.41 mV at ss_cold, -0.85 to 0.66 mV at ff_hot, every sample measured | tt | `sim offset` | schematic | met |
@@ -118,7 +118,7 @@ specification not built yet.
 
 On a fresh machine of this project's kind (Debian with the EDA tools and the sky130A PDK in
 $PDK_ROOT, as root), one command installs what is missing, builds the logic and the drawn DAC
-array, and runs the converter on transistors at the typical corner over eight DC levels, converted
+array, and runs the converter on transistors at the typical corner over fourteen DC levels, converted
 back to back, printing the largest code error after an end-point fit:
 
 ```

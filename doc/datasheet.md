@@ -148,7 +148,8 @@ would save about 7,500 um2.
 
 Each figure is the worst over the tt, ss_cold and ff_hot corners unless its row names one, from
 `signoff sim signoff/luzdriftsar.toml BENCH --corner CORNER` on commit f7ffa6e, one bench and
-one corner a run. Transistor figures come from the schematics with the extracted DAC array in
+one corner a run, and for the levels on commit a4548d8, which adds full-scale steps to them. The
+plots are drawn by doc/make_plots.py from the same runs. Transistor figures come from the schematics with the extracted DAC array in
 place, except the comparator's offset and noise, whose benches put one MIM capacitor of the
 array's size on top. Model figures come from the real-number model with the parameters that its
 bench takes at each corner from the extracted array, the kit's mismatch model, the sampling
@@ -160,9 +161,9 @@ switches, the sampled-error deck and the comparator's block runs.
 | DNL, 50 mismatch instances a corner | within 0.8 LSB | 0.289 LSB | model, extracted array |
 | missing codes, same instances | none | none | model, extracted array |
 | model against transistors, same levels, noise off | within 2 LSB | 0 LSB | model and schematic, extracted array |
-| sampled value, model against transistors, same levels | within 0.1 LSB | 0.041 LSB at ss_cold | model and schematic, extracted array |
+| sampled value, model against transistors, same levels | within 0.1 LSB | 0.043 LSB at tt | model and schematic, extracted array |
 | transfer, 17 levels after an end-point fit | within 2 LSB | 0.006 LSB at tt | schematic, extracted array |
-| levels, back to back, full-scale steps | within 2 LSB | 0.003 LSB | schematic, extracted array |
+| levels, back to back, full-scale steps both ways | within 2 LSB | 0.005 LSB | schematic, extracted array |
 | first conversion 2 us after release | within 2 LSB | 0 LSB | schematic, extracted array |
 | sampled error, vin held 500 ns before the sampling edge | within 0.25 LSB | 0.156 LSB at ss_cold, 0.205 LSB in a mismatch sample | schematic, extracted array |
 | comparator offset, mean and 3 sigma of 30 samples | within 2 mV | -1.04 mV to 0.68 mV at tt | schematic |
@@ -200,6 +201,6 @@ references come from its parameter file.
 The parameter file holds every unit and wiring capacitance of the extracted array, the gate
 resistance of each main bit over the input range, the table of source drop and residue against
 the step, and the comparator's offset and noise, each from a block run at the corner. On the
-levels its sampled value agrees with the transistors' to 0.044 LSB at every corner and
+levels its sampled value agrees with the transistors' to 0.051 LSB at every corner and
 crossing, and a copy whose model has no track phase misses that row (0.304 LSB at tt, commit
 ad0d23d).

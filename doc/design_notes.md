@@ -603,8 +603,9 @@ high). benches/crossings.toml adds the other three: ff, 1.7 V, 70 C with passive
 commit f7ffa6e with the extracted DAC array, in 481 s of wall time and 2,152 s of user time,
 beside other runs. The rows with mismatch samples also run their three samples at every
 crossing, so sampled_error shows the nominal run and the range of the three samples. The
-converter's levels ran at the three crossings on the same commit
-(`signoff sim benches/crossings.toml levels --corner CORNER`, outside the table's script).
+converter's levels ran at the three crossings on commit a4548d8, which adds full-scale steps
+to them (`signoff sim benches/crossings.toml levels --corner CORNER`, outside the table's
+script).
 
 | Bench | Figure | ss_cold | ff, 1.7 V, 70 C | ss, passives low | ff, passives high |
 |---|---|---|---|---|---|
@@ -634,9 +635,9 @@ converter's levels ran at the three crossings on the same commit
 | trial_recovery | recovery_error_lsb | 0.053 | 0.023 | 0.028 | 0.026 |
 | header | vddl_at_rst_fall_fraction | 1.000 | 1.000 | 1.000 | 1.000 |
 | header | rst_delay_ns | 76.1 | 96.0 | 72.2 | 101.6 |
-| levels | error_lsb | 0.003 | 0.003 | 0.003 | 0.003 |
+| levels | error_lsb | 0.005 | 0.005 | 0.005 | 0.005 |
 | levels | model_diff_lsb | 0 | 0 | 0 | 0 |
-| levels | sampled_diff_lsb | 0.041 | 0.021 | 0.029 | 0.044 |
+| levels | sampled_diff_lsb | 0.041 | 0.027 | 0.030 | 0.051 |
 
 Every row of the specification and every own row holds at the crossings. ss_cold's levels
 figures are those of `sim levels` at ss_cold. The three offset samples a crossing are a spread
@@ -920,6 +921,13 @@ Outside CI, `sim subdac tt` took 54 s of CPU (user time) and the 90 offset runs 
 Every bench of signoff/luzdriftsar.toml ran on commit f7ffa6e, one bench and one corner a run
 (`signoff sim signoff/luzdriftsar.toml BENCH --corner CORNER`, eight simulations at once), and
 every row held. The README's table has the figures. Points that changed:
+- `levels` stepped by at most 0.97 V and never from the top of the range to the bottom, where
+  the fourth release's review read one code low at tt (100 after 1.41 V read 99, and 73 after
+  1.3975 V read 72). It now also converts 1021, 100, 1021, 73, 2 and 1021 back to back, every
+  level inside the range so that no code clips. On commit a4548d8 every code
+  is right at tt, ss_cold and ff_hot and at the three crossings, error_lsb is 0.005 LSB after
+  the end-point fit (against 0.003 LSB on the old levels, whose end points were 12 and 1008),
+  and the converter's run took 7.5 minutes at tt with three other levels runs beside it.
 - Active power at tt is 148.9 uW (analog 133.2 uW, logic 15.7 uW) against 130.6 uW before the
   preset (`active` at tt on commit df1f65b). The replica is on for three cycles of sixteen, and
   the supply current averaged over a clock period is 97 uA while preset is high against 66 uA in

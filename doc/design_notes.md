@@ -647,6 +647,14 @@ into mid-scale alone.
 
 ## Run times
 
+### Fifth release
+
+The CI run of commit 5126ef6 (`CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone, nothing
+else running) took 1,529 s of wall time on 8 cores and ended in SIGNOFF PASS for the array and
+for the converter. Its spec check took 1,237 s (32 of 32 rows) and its planted faults 202 s
+(3 of 3), and the 174 tests passed. The largest sampled error of the mismatch rows was 0.205 LSB
+and the largest drift 0.014 LSB, as in the runs above.
+
 ### Fourth release
 
 The CI run of commit 0eb5aba (`CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone, nothing
@@ -831,14 +839,14 @@ Outside CI, `sim subdac tt` took 54 s of CPU (user time) and the 90 offset runs 
 - Attempt 2 (on a copy): top and cref preset to a 16x replica of the vcm divider in cycle 0
   only. 0.360 LSB at tt, 0.797 LSB at ss_cold, because the loop had already taken the kick in
   cycle 15.
-- Attempt 3: preset in idle and cycles 14, 15 and 0 to a 32x replica (about 35 uA while on),
-  with lvt switches of l=0.35 (nfet) and l=0.5 (pfet), and a 1x keeper on vres. The change was
-  reviewed before it was built (doc/design_review.rst, P1 to P5). At l=0.15 the off switches'
-  leakage read 0.095 LSB of drift at ff_hot. Results on commit 16a3603 (`sim sampled_error`,
-  crossings through benches/crossings.toml): 0.057 LSB at tt, 0.156 LSB at ss_cold, 0.033 LSB at
-  ff_hot, 0.042 LSB with ff at 1.7 V, 0.032 LSB with ss and passives low, 0.119 LSB with ff and
-  passives high; three mismatch samples 0.205 LSB worst at ss_cold. The drift of the floating
-  nodes is at most 0.019 LSB.
+- Attempt 3: preset in idle and cycles 14, 15 and 0 to a 32x replica (by calculation 42 uA at tt
+  while on), with lvt switches of l=0.35 (nfet) and l=0.5 (pfet), and a 1x keeper on vres. The
+  change was reviewed before it was built (doc/design_review.rst, P1 to P5). At l=0.15 the off
+  switches' leakage read 0.095 LSB of drift at ff_hot. Results on commit 16a3603 (`sim
+  sampled_error`, crossings through benches/crossings.toml): 0.057 LSB at tt, 0.156 LSB at
+  ss_cold, 0.033 LSB at ff_hot, 0.042 LSB with ff at 1.7 V, 0.032 LSB with ss and passives low,
+  0.119 LSB with ff and passives high; three mismatch samples 0.205 LSB worst at ss_cold. The
+  drift of the floating nodes is at most 0.019 LSB.
 - The MSB trial is loaded with the sampling edge. With the old timing top fell to -0.147 V at
   ff, 1.7 V, 70 C (`sampled_error` on a copy with the MSB at cycle 4); now its lowest level is
   0.27 V there, 0.21 V at tt and 0.13 V at ss_cold.

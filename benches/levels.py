@@ -13,10 +13,9 @@ from measure.codes import read_codes  # noqa: E402
 from measure.linearity import endpoint_error_lsb  # noqa: E402
 from model.model_params import write_parameters  # noqa: E402
 
-# Low and high code centres alternating, back to back with start held high, vin changed as done
-# rises. The ends swing top furthest from its auto-zero level when track starts.
-# Alternating steps of shrinking size, then full-scale steps down to codes near the bottom and
-# up from it. Every level stays inside the range, so no code clips and the end-point fit holds.
+# Low and high code centres alternating in shrinking steps, then full-scale steps from the top of
+# the range to codes near the bottom and back, back to back with start held high, vin changed as
+# done rises. Every level stays inside the range, so no code clips and the end-point fit holds.
 CODES = [12, 1008, 140, 880, 330, 690, 505, 518, 1021, 100, 1021, 73, 2, 1021]
 
 # TOP-PLATE RESIDUE

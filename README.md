@@ -20,7 +20,7 @@ scheme of A Mixed-Signal ASIC for the Silicon Drift Detectors of the ALICE Exper
                                                                                   |   code[9:0] done
  [bias] beta multiplier, start-up, pd ---> preamp tails                          |
  [logic_header] HVT header, gated logic rail vddl, reset hold ------------------->+
- [ref_decap] on-chip decoupling of vrefp and vrefn
+ [ref_decap] on-chip decoupling of vrefp and vrefn, [supply_decap] of vdd
 ```
 
 One LSB is 1 V / 1020 (0.98 mV) and the input range is 0.4 V to 1.403 V. A conversion takes 16
@@ -40,10 +40,11 @@ blocks are still simulated from their SPICE schematics with estimated wire loads
 
 Each figure names its run. `sim BENCH` is `signoff sim signoff/luzdriftsar.toml BENCH --corner
 CORNER` on commit f7ffa6e at each corner, one bench and one corner a run. `make crossings` and
-the levels at the crossings (`signoff sim benches/crossings.toml levels --corner CORNER`) ran
-on the same commit, and the levels again on commit a4548d8, which adds full-scale steps to them. `CI 0eb5aba` is `CI=true HOME=$(mktemp -d) bash .ci/run` on a clean
-clone of commit 0eb5aba (fourth release). Corners are tt, ss_cold and ff_hot unless a row says
-otherwise.
+the levels at the crossings (`signoff sim benches/crossings.toml levels --corner CORNER`) ran on
+the same commit, and the levels again on commit a4548d8, which adds full-scale steps to them.
+`CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone of commit 5126ef6 ended in SIGNOFF
+PASS for both configurations (1,529 s on 8 cores). `CI 0eb5aba` is the same on commit 0eb5aba
+(fourth release). Corners are tt, ss_cold and ff_hot unless a row says otherwise.
 
 | Row | Limit | Result | Worst corner | Run | Source | Status |
 |---|---|---|---|---|---|---|
@@ -89,8 +90,8 @@ capacitance, each main bit's gate resistance over the input range from the switc
 source drop and top-plate residue against the step from the sampled-error deck, and, for the
 sine and levels benches, the comparator's offset and noise from the offset and noise decks. The
 three planted faults of the converter (a sub-DAC without its termination, the two smallest main
-bits swapped, and the sample cycle one cycle early in the logic) each fail their row in the
-planted-fault check of `signoff run`.
+bits swapped, and the sample cycle one cycle early in the logic) each fail their row in the CI
+run of commit 5126ef6 (planted faults 3 of 3).
 
 The drawn array alone (`signoff run signoff/dac_array.toml` in CI 0eb5aba, extracted):
 
@@ -118,8 +119,8 @@ specification not built yet.
 
 On a fresh machine of this project's kind (Debian with the EDA tools and the sky130A PDK in
 $PDK_ROOT, as root), one command installs what is missing, builds the logic and the drawn DAC
-array, and runs the converter on transistors at the typical corner over fourteen DC levels, converted
-back to back, printing the largest code error after an end-point fit:
+array, and runs the converter on transistors at the typical corner over fourteen DC levels,
+converted back to back, printing the largest code error after an end-point fit:
 
 ```
 make levels

@@ -16,7 +16,7 @@ powered down, and a conversion started 2 us after release is within 2 LSB of the
 | vdd, vss | supply | 1.7 V to 1.9 V | analog and logic supply |
 | vrefp, vrefn | reference | 1.4 V, 0.4 V | DAC references, 1 V range |
 | vin | analog input | 0.4 V to 1.403 V | held sample, driven through 2 kOhm, held from 500 ns before the sampling edge; at most 1.7 nA in power-down |
-| clk | input | CMOS | conversion clock, 8 MHz, one buf_2 input (about 1.7 fF) on the logic rail |
+| clk | input | CMOS | conversion clock, 8 MHz, one buf_2 input on the logic rail (1.73 fF in the typical Liberty) |
 | start | input | CMOS | sampled at the rising edge of clk, held high for back-to-back conversions |
 | pd | input | CMOS | power-down, active high, asynchronous |
 | code[9:0] | output | CMOS | result, loaded one cycle before done rises and held until the next load, low while pd is high |
@@ -96,11 +96,11 @@ pd and starts a conversion 2 us later, then repeats the sequence back to code 10
 code after each release (920, then 100) equals the settled code behind it at every corner
 (`wakeup` at tt, ss_cold and ff_hot on commit f7ffa6e).
 
-At tt the supply current, averaged over each clock period, is 66 uA in the trials and 97 uA
-while preset is high. It falls to 0.12 uA in the first period after pd rises and to 11 nA within
-2 us, and it is back above 50 uA in the first period after release. Between release and the
-first conversion the macro idles at 97 uA (175 uW), so pd should be held high whenever no
-conversion follows within a few microseconds.
+In the same run at tt the supply current, averaged over each clock period, is 66 uA in the
+trials and 97 uA while preset is high. It falls to 0.12 uA in the first period after pd rises
+and to 11 nA within 2 us, and it is back above 50 uA in the first period after release. Between
+release and the first conversion the macro idles at 97 uA (175 uW), so pd should be held high
+whenever no conversion follows within a few microseconds.
 
 ![Supply current and codes across power-down](wakeup.png)
 
@@ -149,11 +149,12 @@ would save about 7,500 um2.
 Each figure is the worst over the tt, ss_cold and ff_hot corners unless its row names one, from
 `signoff sim signoff/luzdriftsar.toml BENCH --corner CORNER` on commit f7ffa6e, one bench and
 one corner a run, and for the levels on commit a4548d8, which adds full-scale steps to them. The
-plots are drawn by doc/make_plots.py from the same runs. Transistor figures come from the schematics with the extracted DAC array in
-place, except the comparator's offset and noise, whose benches put one MIM capacitor of the
-array's size on top. Model figures come from the real-number model with the parameters that its
-bench takes at each corner from the extracted array, the kit's mismatch model, the sampling
-switches, the sampled-error deck and the comparator's block runs.
+plots are drawn by doc/make_plots.py from the same runs. Transistor figures come from the
+schematics with the extracted DAC array in place, except the comparator's offset and noise,
+whose benches put one MIM capacitor of the array's size on top. Model figures come from the
+real-number model with the parameters that its bench takes at each corner from the extracted
+array, the kit's mismatch model, the sampling switches, the sampled-error deck and the
+comparator's block runs.
 
 | Figure | Limit | Result | Source |
 |---|---|---|---|
@@ -165,7 +166,7 @@ switches, the sampled-error deck and the comparator's block runs.
 | transfer, 17 levels after an end-point fit | within 2 LSB | 0.006 LSB at tt | schematic, extracted array |
 | levels, back to back, full-scale steps both ways | within 2 LSB | 0.005 LSB | schematic, extracted array |
 | first conversion 2 us after release | within 2 LSB | 0 LSB | schematic, extracted array |
-| sampled error, vin held 500 ns before the sampling edge | within 0.25 LSB | 0.156 LSB at ss_cold, 0.205 LSB in a mismatch sample | schematic, extracted array |
+| sampled error, vin held 500 ns before the sampling edge | within 0.25 LSB | 0.156 LSB at ss_cold, 0.205 LSB in a mismatch sample there (`make crossings`) | schematic, extracted array |
 | comparator offset, mean and 3 sigma of 30 samples | within 2 mV | -1.04 mV to 0.68 mV at tt | schematic |
 | comparator noise, .noise estimate | at most 0.35 mV rms | 0.297 mV at ff_hot | schematic |
 | power-down current, 1.9 V, fast, 70 C | at most 100 nA (stretch 20 nA) | 2.06 nA | schematic, extracted array, fast Liberty |
@@ -184,13 +185,14 @@ costs about 18 uW of it (130.6 uW before the preset, `active` at tt on commit df
 ## Real-number model
 
 model/luzdriftsar_model.sv models the converter for system simulation in Icarus. It runs the
-conversion logic rtl/sar_ctrl.sv as it is, lets each main bottom plate settle towards vin through
-2 kOhm and its own sampling gate, balances the charges of top and sub with every unit of the
-array, and decides against the comparator's offset and a seeded Gaussian noise at each decision.
-At the sampling edge the main plates sit the source's drop away from vin and top a residue away
-from its auto-zero level, both interpolated against the step of vin since the last sample in a
-table that the sampled-error deck gives at the bench's corner. Its ports are those of the macro, except that vin is a real and the supplies and
-references come from its parameter file.
+conversion logic rtl/sar_ctrl.sv as it is, lets each main bottom plate settle towards vin
+through 2 kOhm and its own sampling gate, balances the charges of top and sub with every unit of
+the array, and decides against the comparator's offset and a seeded Gaussian noise at each
+decision. At the sampling edge the main plates sit the source's drop away from vin and top a
+residue away from its auto-zero level, both interpolated against the step of vin since the last
+sample in a table that the sampled-error deck gives at the bench's corner. Its ports are those
+of the macro, except that vin is a real and the supplies and references come from its parameter
+file.
 
 | Plusarg | Meaning |
 |---|---|
@@ -201,6 +203,6 @@ references come from its parameter file.
 The parameter file holds every unit and wiring capacitance of the extracted array, the gate
 resistance of each main bit over the input range, the table of source drop and residue against
 the step, and the comparator's offset and noise, each from a block run at the corner. On the
-levels its sampled value agrees with the transistors' to 0.051 LSB at every corner and
-crossing, and a copy whose model has no track phase misses that row (0.304 LSB at tt, commit
-ad0d23d).
+levels its sampled value agrees with the transistors' to 0.051 LSB at every corner and crossing
+(`levels` on commit a4548d8), and a copy whose model has no track phase misses that row (0.304
+LSB at tt, commit ad0d23d).

@@ -888,9 +888,9 @@ Outside CI, `sim subdac tt` took 54 s of CPU (user time) and the 90 offset runs 
 | vss - board, MSB off | 5.27 | 2.62 | 6.21 | 3.67 |
 
   The references' step after the MSB trial is the charge that the array draws, not ringing:
-  after it decays within 3 ns to 6 ns, before and after. vrefn's peak after the MSB turns off
-  grew from 1.9 mV to 3.5 mV at tt behind the 4 Ohm; `trial_recovery` still reads 0.027 LSB at
-  tt (see the table of runs below).
+  it decays within 3 ns to 7 ns, before and after. vrefn's peak after the MSB turns off grew
+  from 1.9 mV to 3.5 mV at tt behind the 4 Ohm, and `trial_recovery` reads 0.029 LSB at tt on
+  commit f7ffa6e (the README's table).
 - CPU time of the one-conversion deck (5.1 us, `rusage`), before and after as above, each pair
   run side by side on the same machine load:
 
@@ -932,10 +932,10 @@ every row held. The README's table has the figures. Points that changed:
 - `levels` stepped by at most 0.97 V and never from the top of the range to the bottom, where
   the fourth release's review read one code low at tt (100 after 1.41 V read 99, and 73 after
   1.3975 V read 72). It now also converts 1021, 100, 1021, 73, 2 and 1021 back to back, every
-  level inside the range so that no code clips. On commit a4548d8 every code
-  is right at tt, ss_cold and ff_hot and at the three crossings, error_lsb is 0.005 LSB after
-  the end-point fit (against 0.003 LSB on the old levels, whose end points were 12 and 1008),
-  and the converter's run took 7.5 minutes at tt with three other levels runs beside it.
+  level inside the range so that no code clips. On commit a4548d8 every code is right at tt,
+  ss_cold and ff_hot and at the three crossings, error_lsb is 0.005 LSB after the end-point fit
+  (against 0.003 LSB on the old levels, whose end points were 12 and 1008), and the converter's
+  run took 7.5 minutes at tt with three other levels runs beside it.
 - Active power at tt is 148.9 uW (analog 133.2 uW, logic 15.7 uW) against 130.6 uW before the
   preset (`active` at tt on commit df1f65b). The replica is on for three cycles of sixteen, and
   the supply current averaged over a clock period is 97 uA while preset is high against 66 uA in

@@ -653,7 +653,10 @@ The CI run of commit 5126ef6 (`CI=true HOME=$(mktemp -d) bash .ci/run` on a clea
 else running) took 1,529 s of wall time on 8 cores and ended in SIGNOFF PASS for the array and
 for the converter. Its spec check took 1,237 s (32 of 32 rows) and its planted faults 202 s
 (3 of 3), and the 174 tests passed. The largest sampled error of the mismatch rows was 0.205 LSB
-and the largest drift 0.014 LSB, as in the runs above.
+and the largest drift 0.014 LSB, as in the runs above. The CI run of commit ba10843, which
+changed only documents and a comment, ended the same way in 2,105 s (spec check 1,678 s,
+planted faults 320 s), also with nothing else running. Which benches took the extra 441 s of the
+spec check was not read from the run folders.
 
 ### Fourth release
 

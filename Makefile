@@ -90,8 +90,11 @@ logic-flow:
 	$(LOGIC_FLOW)
 
 $(ROUTED_NETLIST): $(RTL) flow/logic_flow.sh flow/config.mk flow/sar_ctrl.sdc flow/logic_post_cts.tcl \
-		flow/logic_padding.tcl flow/logic_slack.tcl
+		flow/logic_padding.tcl flow/logic_slack.tcl flow/annotation.tcl
 	$(LOGIC_FLOW)
+
+# The active and power-down benches take the logic's power and leakage from the routed netlist.
+all: $(ROUTED_NETLIST)
 
 # GATE-LEVEL TESTBENCH
 # The same testbench on the synthesised and on the routed netlist, with unit delays in the cell
@@ -128,11 +131,11 @@ test: $(SETUP_STAMP) test-logic test-gates test-cosim
 	python3 -m pytest -q tests
 
 # LOGIC POWER
-logic-power: $(NETLIST)
-	flow/logic_power.sh active
+logic-power: $(ROUTED_NETLIST)
+	bash flow/logic_power.sh active
 
-logic-leakage: $(NETLIST)
-	flow/logic_power.sh leakage
+logic-leakage: $(ROUTED_NETLIST)
+	bash flow/logic_power.sh leakage
 
 # CROSSINGS
 # Each block's shortest bench at the crossings of the specification's ranges, outside CI.

@@ -122,7 +122,7 @@ def run_all(jobs):
 
 
 def logic_figure(mode, name):
-    """A figure of the synthesised logic from OpenSTA, through flow/logic_power.sh."""
+    """A figure of the routed logic from OpenSTA, through flow/logic_power.sh."""
     done = subprocess.run(["bash", str(ROOT / "flow/logic_power.sh"), mode], cwd=ROOT, capture_output=True, text=True)
     found = re.findall(rf"(?m)^{name}\s*=\s*([-+0-9.eE]+)\s*$", done.stdout)
     if done.returncode or len(found) != 1:

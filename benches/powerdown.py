@@ -15,7 +15,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     leakage_nw = logic_figure("leakage", "logic_leakage_nw")
     ohms = LIBERTY_VOLTS ** 2 / (leakage_nw * 1e-9)
-    load = f"rlogic_leakage vddl vss {ohms:.6g} $ synthesised logic, leakage at ff_100C_1v95"
+    load = f"rlogic_leakage vddl vss {ohms:.6g} $ routed logic, leakage at ff_100C_1v95"
 
     # pd held high from the start, so the operating point is the power-down state
     control = "\n".join(f"meas tran {name} avg i({source}) {WINDOW}" for name, source in

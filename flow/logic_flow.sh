@@ -80,7 +80,7 @@ for corner in slow fast; do
         LOGIC_LIBERTY=${liberty[$corner]} \
         openroad -no_init -no_splash -threads $threads -exit "$root/flow/logic_slack.tcl" > "$log" 2>&1 \
         || fail "OpenSTA stopped at the $corner corner, see $log"
-    grep -q "^Found 0 partially unannotated drivers" "$log" || fail "no complete parasitics at the $corner corner, see $log"
+    grep -q "^Found 0 connected drivers without parasitics" "$log" || fail "no complete parasitics at the $corner corner, see $log"
     for name in setup_slack_ns hold_slack_ns; do
         value=$(awk -v name="$name" '$1 == name && $2 == "=" { print $3 }' "$log")
         [[ "$value" =~ ^-?[0-9]+\.[0-9]+$ ]] && awk -v slack="$value" 'BEGIN { exit !(slack < 1e6) }' \

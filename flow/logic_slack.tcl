@@ -7,27 +7,9 @@ source $::env(LOGIC_SDC)
 read_spef $::env(LOGIC_SPEF)
 
 # PARASITICS
-# Drivers of dangling nets (unused adder sums, the tree's dummy loads) have no parasitics and
-# are left out.
-sta::redirect_string_begin
-report_parasitic_annotation -report_unannotated
-set annotation [sta::redirect_string_end]
-puts $annotation
-set block [ord::get_db_block]
-set unannotated 0
-foreach line [split $annotation "\n"] {
-    set pin [string trim $line]
-    if {$pin eq "" || [string match "Found *" $pin]} continue
-    set iterm [$block findITerm $pin]
-    if {$iterm eq "NULL"} {
-        incr unannotated
-        continue
-    }
-    set net [$iterm getNet]
-    if {$net ne "NULL" && [llength [$net getITerms]] + [llength [$net getBTerms]] > 1} {
-        incr unannotated
-    }
-}
+source [file join [file dirname [info script]] annotation.tcl]
+set unannotated [unannotated_drivers]
+puts "Found $unannotated connected drivers without parasitics"
 if {$unannotated > 0} {
     error "$unannotated connected drivers have no parasitics"
 }

@@ -33,3 +33,16 @@ export POST_CTS_TCL           = $(LOGIC_ROOT)/flow/logic_post_cts.tcl
 export PRE_DETAIL_PLACE_TCL = $(LOGIC_ROOT)/flow/logic_padding.tcl
 export PRE_CTS_TCL          = $(LOGIC_ROOT)/flow/logic_padding.tcl
 export PRE_GLOBAL_ROUTE_TCL = $(LOGIC_ROOT)/flow/logic_padding.tcl
+
+# PORTS
+# The macro's top level puts a buf_2 on every port of the logic, so the flow adds no buffers of
+# its own. Pins stay on the top and bottom edges, because met3 pins on the side edges met the
+# via stacks of the power straps and detailed routing took over 20 minutes to clear them.
+export DONT_BUFFER_PORTS = 1
+export PLACE_PINS_ARGS   = -exclude left:* -exclude right:*
+
+# CLOCK TREE
+# 20 flops, the enable latch and two clock gates at 8 MHz need no more than clkbuf_2 cells. Without
+# -no_insertion_delay the tree was split at the gates and balanced by a chain of eight delay buffers.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load -no_insertion_delay \
+                  -buf_list sky130_fd_sc_hd__clkbuf_2

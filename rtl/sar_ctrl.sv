@@ -96,10 +96,6 @@ module sar_ctrl (
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
             trial <= 10'd0;
-            code  <= 10'd0;
-        end else if (busy && cycle == LAST_TRIAL) begin
-            code  <= {trial[9:1], decision};
-            trial <= 10'd0;
         end else if (busy && cycle >= FIRST_TRIAL && cycle < LAST_TRIAL) begin
             for (int k = 1; k < 10; k++) begin
                 if (k == bit_index) begin
@@ -115,6 +111,29 @@ module sar_ctrl (
         end else begin
             trial <= 10'd0;
         end
+    end
+
+    // CODE REGISTER
+    // code loads once a conversion, so its flops take a clock gated by a latch that is open
+    // while clk is low. Clocked every cycle, their clock pins alone draw about 3 uW at tt.
+    logic code_load;
+    logic code_enable;     // code_load held through the high phase of clk
+    logic code_clock;
+
+    assign code_load = busy && cycle == LAST_TRIAL;
+
+    always_latch begin
+        if (!clk)
+            code_enable <= code_load;
+    end
+
+    assign code_clock = clk & code_enable;
+
+    always_ff @(posedge code_clock or posedge rst) begin
+        if (rst)
+            code <= 10'd0;
+        else
+            code <= {trial[9:1], decision};
     end
 
 endmodule

@@ -19,7 +19,7 @@ xsupply vdd vss supply_decap
 xclk_pad clk vss vss vddl vddl clk_pad sky130_fd_sc_hd__buf_2
 
 * LOGIC INPUT PORTS
-* port buffers of the logic on vddl; the flow places none of its own
+* port buffers of the logic on vddl, where the flow places none of its own
 xin_clk clk_pad vss vss vddl vddl clk_l sky130_fd_sc_hd__buf_2
 xin_start start vss vss vddl vddl start_l sky130_fd_sc_hd__buf_2
 xin_rst rst vss vss vddl vddl rst_l sky130_fd_sc_hd__buf_2

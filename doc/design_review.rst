@@ -388,3 +388,21 @@ Review of the preset
      - minor
      - Corrected in the design notes.
      - None.
+
+Review of the logic's power
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Routed logic with its SPEF drew 31.0 uW at tt, so active power read 164.3 uW.
+     - serious
+     - Gated clock for code, clkbuf_2 tree, no flow port buffers.
+     - ``active`` at tt, 147.1 uW.

@@ -36,7 +36,9 @@ the nodes that float in the trials, gives the real-number model the source drop 
 residue of the sampled-error deck, and decouples the supply on chip. The DAC array is drawn
 (layout/dac_array.py, 102.6 um x 110.8 um), checked clean in both DRC decks and by LVS, and
 simulated extracted in every whole-converter bench and in the model's parameters. The other
-blocks are still simulated from their SPICE schematics with estimated wire loads.
+blocks are still simulated from their SPICE schematics with estimated wire loads. The logic's
+power and leakage are read from the netlist that the stock flow routes, with its SPEF. Its code
+register takes a gated clock, and its clock tree is built of clkbuf_2 cells.
 
 Each figure names its run. `sim BENCH` is `signoff sim signoff/luzdriftsar.toml BENCH --corner
 CORNER` on commit f7ffa6e at each corner, one bench and one corner a run. `make crossings` and
@@ -55,8 +57,8 @@ PASS for both configurations (1,529 s on 8 cores). `CI 0eb5aba` is the same on c
 | sampled value, model against transistors on the levels (own row) | at most 0.1 LSB | 0.043 LSB at tt, 0.041 LSB at ss_cold, 0.029 LSB at ff_hot; 0.027, 0.030 and 0.051 LSB at the three crossings | ff, passives high | `sim levels` and levels at the crossings on commit a4548d8 | model, schematic, extracted array | met |
 | logic bench around the model, failures | none | none | | `sim logic_bench` | Icarus, RTL | met |
 | logic reset test, unknown outputs | none | none | | as above | Icarus, RTL | met |
-| logic setup slack, slow and fast corners, 5% derate | at least 0 ns | 24.01 ns (slow) | | `make logic-flow` on commit f7ffa6e | stock flow, routed | met |
-| logic hold slack, same | at least 0 ns | 0.237 ns (fast) | | as above | stock flow, routed | met |
+| logic setup slack, slow and fast corners, 5% derate | at least 0 ns | 24.40 ns (slow) | | the flow run of `make` on commit 0b03edb | stock flow, routed | met |
+| logic hold slack, same | at least 0 ns | 0.178 ns (fast) | | as above | stock flow, routed | met |
 | logic routing and DRC violations | none | none | | as above | stock flow, routed | met |
 | transfer, 17 DC levels, end-point fit | at most 2 LSB | 0.0061 LSB | tt | `sim transfer` | schematic, extracted array | met |
 | converter gain error from the end-point fit | none | 0.000% | tt | `sim transfer` | schematic, extracted array | printed |
@@ -67,8 +69,8 @@ PASS for both configurations (1,529 s on 8 cores). `CI 0eb5aba` is the same on c
 | comparator noise, .noise estimate | at most 0.35 mV rms | 0.266 mV at tt, 0.240 mV at ss_cold, 0.297 mV at ff_hot | ff_hot | `sim noise` | schematic | met |
 | auto-zero loop phase margin | at least 60 deg | 104.4 deg at tt, 107.4 deg at ss_cold, 104.5 deg at ff_hot | tt | `sim az_loop`; make crossings | schematic, extracted array | met |
 | bias start-up | at most 1 us | 0.20 us at tt, 0.41 us at ss_cold, 0.12 us at ff_hot | ss_cold | `sim bias_startup`; make crossings | schematic | met |
-| power-down current, 1.9 V, 70 C | at most 100 nA (stretch 20 nA) | 2.06 nA (vdd 1.50 nA, vrefp 0.20 nA, vrefn 0.36 nA) | ff_hot | `sim powerdown` | schematic, extracted array, fast Liberty | met, stretch met |
-| active power at 500 kS/s | at most 150 uW | 148.9 uW (analog 133.2 uW, logic 15.7 uW) | tt | `sim active` | schematic, extracted array, OpenSTA | met, 1.1 uW of margin |
+| power-down current, 1.9 V, 70 C | at most 100 nA (stretch 20 nA) | 2.00 nA (vdd 1.48 nA, vrefp 0.18 nA, vrefn 0.34 nA) | ff_hot | `sim powerdown` on commit 0b03edb | schematic, extracted array, routed logic's leakage from the fast Liberty | met, stretch met |
+| active power at 500 kS/s | at most 150 uW | 147.1 uW (analog 133.2 uW, logic 13.9 uW) | tt | `sim active` on commit 0b03edb | schematic, extracted array, routed logic with its SPEF in OpenSTA | met, 2.9 uW of margin |
 | sampled error at the sampling edge, full-scale steps both ways and early, steps into each end (own row) | at most 0.25 LSB | 0.057 LSB at tt, 0.156 LSB at ss_cold, 0.033 LSB at ff_hot; 0.042, 0.032 and 0.119 LSB at the three crossings; 0.205 LSB worst of three mismatch samples at ss_cold | ss_cold | `sim sampled_error`; make crossings | schematic, extracted array | met |
 | top - cref part of the sampled error, the former restore target (own target) | at most 0.098 mV | 0.023 mV at tt, 0.036 mV at ss_cold, 0.002 mV at ff_hot; 0.039 mV worst of the mismatch samples at ss_cold | ss_cold | as above | schematic, extracted array | met |
 | drift of top - cref and sub from the sampling edge to the last decision, first trial held (own row) | at most 0.1 LSB | 0.017 LSB at tt, 0.014 LSB at ss_cold, 0.003 LSB at ff_hot, 0.019 LSB with ss and passives low | ss, passives low | `sim sampled_error`; make crossings | schematic, extracted array | met |

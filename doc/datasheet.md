@@ -111,20 +111,21 @@ a load on the gated rail:
 
 | Source | Current |
 |---|---|
-| vdd (bias, comparator, preset replica, switch drivers, header and the gated logic) | 1.50 nA |
-| vrefp | 0.20 nA |
-| vrefn | 0.36 nA |
-| total | 2.06 nA |
+| vdd (bias, comparator, preset replica, switch drivers, header and the gated logic) | 1.48 nA |
+| vrefp | 0.18 nA |
+| vrefn | 0.34 nA |
+| total | 2.00 nA |
 
-These are the figures of `powerdown` at ff_hot on commit f7ffa6e. Without the header, the logic
-alone would leak 1,606 nW at ff_100C_1v95, about 0.8 uA.
+These are the figures of `powerdown` at ff_hot on commit 0b03edb. The logic's leakage comes from
+its routed netlist. Without the header, the logic alone would leak 1,881 nW at ff_100C_1v95,
+about 0.96 uA.
 
 ## Area
 
 The DAC array is drawn (layout/dac_array.py) and measures 102.6 um x 110.8 um. The rest of the
 macro is not drawn yet. Its area is estimated by doc/area_estimate.py from the device areas of
 the schematics, with a factor for each kind of block, and from the die of the routed logic
-(`make logic-flow` and the script on commit f7ffa6e):
+(the flow run of `make` and the script on commit 0b03edb):
 
 | Block | Area (um2) |
 |---|---|
@@ -136,9 +137,9 @@ the schematics, with a factor for each kind of block, and from the die of the ro
 | bias | 480 |
 | latch | 56 |
 | dac_switches | 94 |
-| sar_ctrl, routed die of the flow | 3,654 |
-| routing and ring, 20% | 12,133 |
-| macro, estimated | 72,801 |
+| sar_ctrl, routed die of the flow | 3,300 |
+| routing and ring, 20% | 12,063 |
+| macro, estimated | 72,377 |
 
 The estimate assumes the reference capacitor drawn as its own array at the DAC's pitch, and no
 MIM capacitor over active devices. Stacking the reference capacitor over the decoupling MOS
@@ -148,7 +149,9 @@ would save about 7,500 um2.
 
 Each figure is the worst over the tt, ss_cold and ff_hot corners unless its row names one, from
 `signoff sim signoff/luzdriftsar.toml BENCH --corner CORNER` on commit f7ffa6e, one bench and
-one corner a run, and for the levels on commit a4548d8, which adds full-scale steps to them. The
+one corner a run, for the levels on commit a4548d8, which adds full-scale steps to them, and for
+the power-down current, the active power and the logic's slack on commit 0b03edb, which gates
+the code register's clock and rebuilds the logic's clock tree. The
 plots are drawn by doc/make_plots.py from the same runs. Transistor figures come from the
 schematics with the extracted DAC array in place, except the comparator's offset and noise,
 whose benches put one MIM capacitor of the array's size on top. Model figures come from the
@@ -169,12 +172,16 @@ comparator's block runs.
 | sampled error, vin held 500 ns before the sampling edge | within 0.25 LSB | 0.156 LSB at ss_cold, 0.205 LSB in a mismatch sample there (`make crossings`) | schematic, extracted array |
 | comparator offset, mean and 3 sigma of 30 samples | within 2 mV | -1.04 mV to 0.68 mV at tt | schematic |
 | comparator noise, .noise estimate | at most 0.35 mV rms | 0.297 mV at ff_hot | schematic |
-| power-down current, 1.9 V, fast, 70 C | at most 100 nA (stretch 20 nA) | 2.06 nA | schematic, extracted array, fast Liberty |
-| active power at 500 kS/s, tt | at most 150 uW | 148.9 uW (analog 133.2 uW, logic 15.7 uW) | schematic, extracted array, OpenSTA |
-| logic setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 24.01 ns and 0.237 ns | routed logic, `make logic-flow` |
+| power-down current, 1.9 V, fast, 70 C | at most 100 nA (stretch 20 nA) | 2.00 nA | schematic, extracted array, routed logic's leakage from the fast Liberty |
+| active power at 500 kS/s, tt | at most 150 uW | 147.1 uW (analog 133.2 uW, logic 13.9 uW) | schematic, extracted array, routed logic with its SPEF in OpenSTA |
+| logic setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 24.40 ns and 0.178 ns | routed logic, flow run of `make` |
 
-The active power leaves 1.1 uW of margin. The preset replica, on for three cycles of sixteen,
-costs about 18 uW of it (130.6 uW before the preset, `active` at tt on commit df1f65b).
+The active power leaves 2.9 uW of margin. The logic's part is read by OpenSTA at tt from the
+netlist that the stock flow routes, with its SPEF and the switching of 16 conversions of random
+levels on that netlist. Its flip-flops draw 8.3 uW, the clock tree 3.0 uW and the other gates
+2.6 uW. The code register takes a gated clock, because it loads once a conversion. The preset
+replica, on for three cycles of sixteen, costs about 18 uW (130.6 uW in total before the preset,
+with the logic read from its synthesised netlist, `active` at tt on commit df1f65b).
 
 ![Transfer error](transfer_error.png)
 

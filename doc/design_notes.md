@@ -966,3 +966,59 @@ every row held. The README's table has the figures. Points that changed:
 - The datasheet's plots were drawn by doc/make_plots.py from a folder of links to the runs
   above (transfer, sine and wakeup at tt, dnl at the three corners, switches), with the caption
   "sim f7ffa6e".
+
+## Logic power from the routed netlist
+
+The active row read the logic's power from the synthesised netlist with a wire-load model, whose
+only clock load was the input port buffer, and passed at 148.9 uW with 15.7 uW of logic. On the
+netlist that the stock flow routes, with its SPEF and the switching of the same testbench on that
+netlist, the logic read 31.0 uW, and the row missed at 164.26 uW (analog 133.24 uW, logic
+31.02 uW, `sim active` at tt on commit e37b62f, which changes only the bench).
+
+- The clock group was 16.0 uW. CTS had built two trees of clkbuf_16, one for the 30 flip-flops
+  and one for the latch clock's nor2, which it took as a macro sink, eight buffers in all.
+- The flip-flops' clock pins drew about 0.33 uW each (41 fJ a cycle for dfrtp_1 in the typical
+  Liberty), 11.3 uW with their outputs.
+- The 28 clkdlybuf4s15_1 were not hold repair. buffer_ports chose that cell for the port
+  buffers, and the top level already simulates a buf_2 at every port of the logic, so each port
+  buffer was counted twice. Hold repair added one dlygate4sd3_1, on busy.
+
+Each flow variant below ran in its own folder on the same RTL testbench, and its logic power is
+OpenSTA's at tt on its routed netlist and SPEF.
+
+| Variant | Logic | Clock | Flip-flops | Other gates | Hold buffers |
+|---|---|---|---|---|---|
+| as built, commit e37b62f | 31.02 uW | 16.02 uW | 11.29 uW | 3.71 uW | 1 |
+| clkbuf_4 tree, buf_2 port buffers | 20.96 uW | 6.20 uW | 11.23 uW | 3.52 uW | 1 |
+| and a gated clock for code, clkbuf_2 tree | 17.75 uW | 6.70 uW | 8.16 uW | 2.89 uW | 2 |
+| and -no_insertion_delay, pins on top and bottom | 14.57 uW | 3.23 uW | 8.18 uW | 3.16 uW | 10 |
+| and no port buffers of the flow (kept) | 13.87 uW | 2.98 uW | 8.27 uW | 2.62 uW | 10 |
+| the same with clkbuf_4 | 14.32 uW | 3.43 uW | 8.27 uW | 2.62 uW | 10 |
+| the same with clkbuf_1 | 13.60 uW | 2.69 uW | 8.29 uW | 2.62 uW | 11 |
+| kept settings without the gated clock | 18.53 uW | 4.19 uW | 11.33 uW | 3.01 uW | 1 |
+
+- The gated clock for code saves 4.66 uW on the kept settings. A latch open while clk is low
+  holds the load condition, and an and2 passes clk to the ten flip-flops in cycle 13 alone.
+- CTS still splits the gates off as macro sinks and balances their latency with a chain of
+  eight delay buffers, which cost more than the gated clock saved (clock 6.70 uW with
+  clkbuf_2). -no_insertion_delay leaves one tree of three clkbuf_2 for clk and three for the
+  gated clock.
+- With the gated clock, detailed routing took 1,328 s to clear four to five met3 spacing
+  violations and a short between side-edge pins and VDD, at x = 56.43 um. The pins now sit on
+  the top and bottom edges, and the flow takes about two minutes on two threads again.
+- clkbuf_1 saves 0.27 uW more but adds a hold buffer, and its leaf nets reach the gated
+  flip-flops 1.8 ns after the source at the slow corner. clkbuf_2 was kept.
+- The gated clock reaches code later than clk reaches trial, so hold repair adds ten
+  dlygate4sd3_1 on the code register's inputs. Hold slack is 0.178 ns at the fast corner and
+  setup slack 24.40 ns at the slow corner, with no route violation (flow run of `make` on
+  commit 0b03edb).
+
+With the kept settings `sim active` at tt reads 147.11 uW (analog 133.24 uW, logic 13.87 uW) on
+commit 0b03edb, which meets the row with 2.9 uW of margin. The logic's leakage at ff_100C_1v95
+on the routed netlist is 1,881 nW, against 1,606 nW on the synthesised netlist and 2,512 nW on
+the routed netlist of commit e37b62f, and `sim powerdown` at ff_hot reads 2.00 nA on commit
+0b03edb. `sim logic_bench` passes with no failure and no unknown output on the same commit, and
+the testbench passes on the synthesised and the routed netlist. The converter's codes do not
+move with the gated clock: `sim levels` at tt reads 0.005 LSB, with the model 0 LSB and 0.043
+LSB from the transistors' codes and sampled values, and `sim wakeup` at tt 0 LSB, all on commit
+0b03edb. The other corners of those benches ran only in the CI run below.

@@ -1022,3 +1022,12 @@ the testbench passes on the synthesised and the routed netlist. The converter's 
 move with the gated clock: `sim levels` at tt reads 0.005 LSB, with the model 0 LSB and 0.043
 LSB from the transistors' codes and sampled values, and `sim wakeup` at tt 0 LSB, all on commit
 0b03edb. The other corners of those benches ran only in the CI run below.
+
+`CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone of commit 8dd1ebe ended in SIGNOFF
+PASS for the array and for the converter (spec 32 of 32, planted faults 3 of 3, 174 tests
+passed), with active power 147.107 uW, power-down current 1.998 nA, setup slack 24.399 ns and
+hold slack 0.178 ns. It took 4,755 s of wall time on 8 cores (spec check 4,086 s, planted faults
+531 s), against 1,529 s and 2,105 s for the fifth release's two runs. The logic does not explain
+it: `sim wakeup` at tt, run side by side on commit 8dd1ebe and on commit 4a127a6 right after,
+took 663 s and 683 s of CPU and gave the same figures. Which benches took longer in the spec
+check was not read from the run folders.

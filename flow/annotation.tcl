@@ -15,7 +15,6 @@ proc unannotated_drivers {} {
         }
         set net [$pin net]
         if {$net eq "NULL"} continue
-        set net [get_nets [get_full_name $net]]
         if {[llength [get_pins -quiet -of_objects $net]] + [llength [get_ports -quiet -of_objects $net]] > 1} {
             incr count
         }

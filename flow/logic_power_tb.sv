@@ -1,4 +1,4 @@
-// Back-to-back conversions of the synthesised sar_ctrl for switching activity.
+// Back-to-back conversions of the routed sar_ctrl for switching activity.
 `timescale 1ns/1ps
 
 module logic_power_tb;

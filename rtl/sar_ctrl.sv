@@ -115,7 +115,7 @@ module sar_ctrl (
 
     // CODE REGISTER
     // code loads once a conversion, so its flops take a clock gated by a latch that is open
-    // while clk is low. Clocked every cycle, their clock pins alone draw about 3 uW at tt.
+    // while clk is low. Clocked every cycle, they added 4.7 uW to the routed logic at tt.
     logic code_load;
     logic code_enable;     // code_load held through the high phase of clk
     logic code_clock;

@@ -44,9 +44,9 @@ Each figure names its run. `sim BENCH` is `signoff sim signoff/luzdriftsar.toml 
 CORNER` on commit f7ffa6e at each corner, one bench and one corner a run. `make crossings` and
 the levels at the crossings (`signoff sim benches/crossings.toml levels --corner CORNER`) ran on
 the same commit, and the levels again on commit a4548d8, which adds full-scale steps to them.
-`CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone of commit 8dd1ebe ended in SIGNOFF
-PASS for both configurations (4,755 s on 8 cores), and so did commit 5126ef6 (1,529 s). `CI 0eb5aba` is the same on commit 0eb5aba
-(fourth release). Corners are tt, ss_cold and ff_hot unless a row says otherwise.
+`CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone of commit 4cdd488 ended in SIGNOFF
+PASS for both configurations (4,253 s on 8 cores), and so did commit 5126ef6 (1,529 s). `CI
+0eb5aba` is the same on commit 0eb5aba (fourth release). Corners are tt, ss_cold and ff_hot unless a row says otherwise.
 
 | Row | Limit | Result | Worst corner | Run | Source | Status |
 |---|---|---|---|---|---|---|

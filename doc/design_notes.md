@@ -1031,3 +1031,7 @@ hold slack 0.178 ns. It took 4,755 s of wall time on 8 cores (spec check 4,086 s
 it: `sim wakeup` at tt, run side by side on commit 8dd1ebe and on commit 4a127a6 right after,
 took 663 s and 683 s of CPU and gave the same figures. Which benches took longer in the spec
 check was not read from the run folders.
+
+Commit 4cdd488 changes only the parasitic check, which now takes the net object itself, and two
+comments. Its CI run on a clean clone ended the same way (spec 32 of 32, planted faults 3 of 3,
+174 tests passed) in 4,253 s (spec check 3,672 s, planted faults 448 s).

@@ -70,7 +70,7 @@ PASS for both configurations (4,253 s on 8 cores), and so did commit 5126ef6 (1,
 | auto-zero loop phase margin | at least 60 deg | 104.4 deg at tt, 107.4 deg at ss_cold, 104.5 deg at ff_hot | tt | `sim az_loop`; make crossings | schematic, extracted array | met |
 | bias start-up | at most 1 us | 0.20 us at tt, 0.41 us at ss_cold, 0.12 us at ff_hot | ss_cold | `sim bias_startup`; make crossings | schematic | met |
 | power-down current, 1.9 V, 70 C | at most 100 nA (stretch 20 nA) | 2.00 nA (vdd 1.48 nA, vrefp 0.18 nA, vrefn 0.34 nA) | ff_hot | `sim powerdown` on commit 0b03edb | schematic, extracted array, routed logic's leakage from the fast Liberty | met, stretch met |
-| active power at 500 kS/s | at most 150 uW | 147.1 uW (analog 133.2 uW, logic 13.9 uW) | tt | `sim active` on commit 0b03edb | schematic, extracted array, routed logic with its SPEF in OpenSTA | met, 2.9 uW of margin |
+| active power at 500 kS/s, mean of the last four of six conversions back to back at codes 100, 920, 300, 700, 512 and 60 (logic from 16 conversions at random codes) | at most 150 uW | 147.1 uW (analog 133.2 uW, logic 13.9 uW) | tt | `sim active` on commit 0b03edb | schematic, extracted array, routed logic with its SPEF in OpenSTA | met, 2.9 uW of margin |
 | sampled error at the sampling edge, full-scale steps both ways and early, steps into each end (own row) | at most 0.25 LSB | 0.057 LSB at tt, 0.156 LSB at ss_cold, 0.033 LSB at ff_hot; 0.042, 0.032 and 0.119 LSB at the three crossings; 0.205 LSB worst of three mismatch samples at ss_cold | ss_cold | `sim sampled_error`; make crossings | schematic, extracted array | met |
 | top - cref part of the sampled error, the former restore target (own target) | at most 0.098 mV | 0.023 mV at tt, 0.036 mV at ss_cold, 0.002 mV at ff_hot; 0.039 mV worst of the mismatch samples at ss_cold | ss_cold | as above | schematic, extracted array | met |
 | drift of top - cref and sub from the sampling edge to the last decision, first trial held (own row) | at most 0.1 LSB | 0.017 LSB at tt, 0.014 LSB at ss_cold, 0.003 LSB at ff_hot, 0.019 LSB with ss and passives low | ss, passives low | `sim sampled_error`; make crossings | schematic, extracted array | met |

@@ -176,12 +176,14 @@ comparator's block runs.
 | active power at 500 kS/s, tt | at most 150 uW | 147.1 uW (analog 133.2 uW, logic 13.9 uW) | schematic, extracted array, routed logic with its SPEF in OpenSTA |
 | logic setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 24.40 ns and 0.178 ns | routed logic, flow run of `make` |
 
-The active power leaves 2.9 uW of margin. The logic's part is read by OpenSTA at tt from the
-netlist that the stock flow routes, with its SPEF and the switching of 16 conversions of random
-levels on that netlist. Its flip-flops draw 8.3 uW, the clock tree 3.0 uW and the other gates
-2.6 uW. The code register takes a gated clock, because it loads once a conversion. The preset
-replica, on for three cycles of sixteen, costs about 18 uW (130.6 uW in total before the preset,
-with the logic read from its synthesised netlist, `active` at tt on commit df1f65b).
+The active power leaves 2.9 uW of margin. Its analog part is averaged over the last four of six
+conversions back to back, whose inputs sit at codes 100, 920, 300, 700, 512 and 60. The logic's
+part is read by OpenSTA at tt from the netlist that the stock flow routes, with its SPEF and the
+switching of 16 conversions of random levels on that netlist. Its flip-flops draw 8.3 uW, the
+clock tree 3.0 uW and the other gates 2.6 uW. The code register takes a gated clock, because it
+loads once a conversion. The preset replica, on for three cycles of sixteen, costs about 18 uW
+(130.6 uW in total before the preset, with the logic read from its synthesised netlist, `active`
+at tt on commit df1f65b).
 
 ![Transfer error](transfer_error.png)
 
